@@ -1,0 +1,151 @@
+.. ==============================================================================
+.. design_notes.rst    Design failures met, with cause and fix
+.. ==============================================================================
+
+ORODIC design notes
+===================
+
+Each note below is a failure met while the first cut was designed, with its
+cause and its fix. The figures are from the schematic, in the bench and corner
+that each note names.
+
+1 Bias
+------
+
+1.1 Start-up held in a false state at ss_cold
+    The first bias settled at 49 nA per output in ``bias_start`` at ss_cold,
+    yet ``start_us`` passed, because it is measured against the run's own final
+    value. The start-up's kill device was a standard-Vt NMOS whose gate, the
+    core's ``nb``, sits at 0.54 V in that state, below its threshold at
+    -40 C, so the strong injector stayed on and held ``pb`` and ``nb``
+    together. The kill device is now low-Vt and the injector is weak
+    (w = 0.42, l = 4), and the rows ``bias_current_low`` and
+    ``bias_current_high`` hold the output current itself. The fault
+    ``bias_kill_standard_vt`` plants the old device again.
+
+1.2 Two block benches read the stuck bias
+    The C/V and detector benches first ran at ss_cold with the stuck bias
+    (1.5 uA into the C/V, 0.4 uA into the detector) and read their ss_cold
+    figures from it. They were run again after the fix.
+
+2 C/V converter
+---------------
+
+2.1 DC gain of 50 dB in the first sizing
+    The 100 kOhm detector input limits the second stage to about gm2 times
+    100 kOhm, and a low-Vt output PMOS had a high gds. Long-L input pair and
+    mirror, a standard-Vt output PMOS (gds 0.55 uS against 3.7 uS) and L = 8
+    current mirrors brought it to 72 dB at tt.
+
+2.2 Mirror in triode at ff_hot
+    With a low-Vt output device its VSG fell to 0.34 V, below what the
+    first-stage mirror needs. The standard-Vt output device with a
+    weak-inversion mirror fixed it.
+
+2.3 DC gain of 67 dB at ss_cold
+    The first-stage output sits near 0.47 V, which left the input pair 0.14 V
+    of VDS. A smaller, longer pair gives 0.21 V and 69 dB. The plan's 70 dB
+    is not reached at ss_cold (see the pending list of the release notes).
+
+2.4 Phase margin of 55 degrees at tt after the output device grew
+    Its gate capacitance loads the first-stage output. A smaller output device
+    and a 33 kOhm nulling resistor, which puts the zero below the crossover,
+    give 65 degrees.
+
+2.5 A loop-gain cross-check read the local Miller loop
+    Cc and Rz were on the load side of the break in a Tian cross-check. They
+    belong on the op-amp side.
+
+2.6 C1-phase runs of cv_loop silently did not run
+    ``v(vdda)`` was not saved, so the ``alter`` of the switch levels failed
+    and both phases showed the total phase. The node is saved now.
+
+2.7 DC step of -83 mV on Cf at the PARK release (ss_cold)
+    While PARK holds after PD falls, the op-amp's sink pulls VCV against the
+    park switch, and the voltage across it is left on Cf. A park switch three
+    times larger leaves about -48 mV, which decays with RfCf.
+
+2.8 s_tot bootstrap dropped
+    A bootstrapped NMOS leaves its boosted gate floating, with no valid DC
+    operating point, so the AC loop bench could not include its on-resistance.
+    Low-Vt CMOS of 20/0.15 and 24/0.35 gives at most 0.91 kOhm at ss_cold over
+    0.85 to 0.95 V, inside the 1 kOhm that the plan asks for.
+
+3 Detector
+----------
+
+3.1 Subcircuit parameters lost in benches
+    A ``.param`` inside a subcircuit of a listed cell's file broke the deck
+    that signoff assembles ("formal params" mismatch). Cells now use literal
+    sizes.
+
+3.2 Clamp diode connected backwards
+    Its drain and source were swapped in the first netlist.
+
+3.3 Soft crossover
+    With the output stack at 1/20 of the diodes, both diodes carried about
+    200 nA at the crossover, so the half-wave output sat 48 mV off and the
+    offset at VDET read 234 mV. One PMOS diode with a poly resistor in the
+    stack and the clamp's bulk on VDDA fixed it.
+
+3.4 Summing-stage offset of 0.84 mV
+    The PMOS stage device drawn with nf = 4 missed the mirror's gate voltage
+    by 42 mV. Separate unit instances and a sink width of 3.8 bring it under
+    0.05 mV at tt.
+
+3.5 Filter capacitor a decade small
+    Sized 3.2 pF instead of 32 pF, it gave 3.6 % ripple.
+
+3.6 Half-wave phase margin of 21 degrees
+    The 10 kOhm nulling resistor was too small. About 50 kOhm gives 61 degrees.
+
+3.7 Offset at the corners
+    The diodes' pre-bias comes from a PMOS diode and a poly resistor, which
+    follow neither the NMOS diode's threshold nor temperature. The offset at
+    VDET is -0.04 mV at tt but -1.07 mV at ss_cold and +2.51 mV at ff_hot
+    (``detector`` bench), against 0.3 mV. It stays open.
+
+4 Reference hold
+----------------
+
+4.1 Buffer offset of -0.4 to -0.75 mV
+    The 10 uA sink ran at 11.9 uA, the output PMOS was in moderate inversion
+    and the first stage gave a gain of only 76. Exact unit-finger ratios, a
+    16/4 low-Vt pair and l = 2 low-Vt mirror and output devices bring it
+    within 0.08 mV over 0.9 to 1.35 V.
+
+4.2 Phase margin of 45 degrees at ff_hot
+    The wider output device loads the first stage. Cc of 3 pF and a 15 kOhm
+    nulling resistor give at least 62.7 degrees at every corner.
+
+4.3 Droop from gmin
+    ngspice's default gmin of 1 pS across every junction gave about 3.5 pA on
+    the hold node, even at -40 C. The ``refhold`` bench sets gmin to 1e-15 so
+    that the droop shows junction leakage.
+
+5 SAR array and comparator
+--------------------------
+
+5.1 Comparator decided at random at 2 mV
+    With ngspice's default reltol of 1e-3 a node converges only to about
+    1 mV, and the StrongARM followed the numerical error. Every bench now runs
+    at reltol = 1e-5.
+
+5.2 Hysteresis toward the last decision
+    The NAND output latch loaded OUTA and OUTB with gates whose capacitance
+    depends on the latch's state. Inverters now sit between the StrongARM and
+    a NOR latch.
+
+5.3 Kickback offset of several mV in the SAR loop
+    A replica top plate was added so that the comparator's inputs see the
+    same capacitance. In the SAR loop the latch's kickback still moved TOP by
+    4.4 mV and the replica by 1.5 mV, because the array reaches VCM and VREF
+    only through its bottom-plate switches, which at the nanosecond scale
+    leave about 1.5 pF of TOP's 8 pF. A bit decided with 8 mV of margin came
+    out wrong. A preamplifier of 1 uA with 300 kOhm loads (gain about 4) now
+    isolates both inputs, and ``comparator`` holds ten decisions each way at
+    28 uV with TOP's impedance on one input and the replica's on the other.
+
+5.4 No model for short low-Vt PMOS
+    pfet_01v8_lvt has no model below l = 0.35 um, so every low-Vt PMOS
+    switch uses l = 0.35.

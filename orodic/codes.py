@@ -1,0 +1,98 @@
+# ==============================================================================
+# codes.py    Codes, transfer error and wake-up from a chain run
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .raw import RawError
+
+BITS = 10
+FULL_SCALE = 1 << BITS
+
+
+@dataclass
+class Conversion:
+    time: float
+    code: int
+
+
+def ideal_code(x):
+    """1024*C1/(C1+C2) for C1 = C0/2/(1+x) and C2 = C0/2/(1-x)."""
+    if not -1.0 < x < 1.0:
+        raise ValueError(f"x = {x} is outside the sensor's range")
+    return FULL_SCALE * (1.0 - x) / 2.0
+
+
+def measurand(code):
+    """The x that a code stands for, the inverse of ideal_code."""
+    return 1.0 - 2.0 * code / FULL_SCALE
+
+
+def threshold(plot, names):
+    """Half of the logic swing, taken from the highest level any of the nets reaches."""
+    top = max(float(np.max(plot[name])) for name in names)
+    if top < 0.5:
+        raise RawError(f"logic nets never rise above {top:.3f} V")
+    return 0.5 * top
+
+
+def _crossings(time, wave, level, rising):
+    above = wave > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def conversions(plot, code_prefix="v(code", valid="v(valid)"):
+    """Every code that VALID announces, read in the middle of its VALID pulse."""
+    names = [f"{code_prefix}{bit})" for bit in range(BITS)]
+    time = plot["time"]
+    level = threshold(plot, names + [valid])
+    rises = _crossings(time, plot[valid], level, rising=True)
+    falls = _crossings(time, plot[valid], level, rising=False)
+    result = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            raise RawError(f"VALID rises at {rise:.4g} s and never falls")
+        middle = 0.5 * (rise + later[0])
+        code = 0
+        for bit, name in enumerate(names):
+            if np.interp(middle, time, plot[name]) > level:
+                code |= 1 << bit
+        result.append(Conversion(float(rise), code))
+    return result
+
+
+def release_time(plot, pd="v(pd)"):
+    """The first falling edge of PD."""
+    level = threshold(plot, [pd])
+    falls = _crossings(plot["time"], plot[pd], level, rising=False)
+    if falls.size == 0:
+        raise RawError("PD is never released")
+    return float(falls[0])
+
+
+def first_within(conversions_list, x, limit):
+    """The first conversion whose error is within the limit, or None."""
+    for conversion in conversions_list:
+        if abs(conversion.code - ideal_code(x)) <= limit:
+            return conversion
+    return None
+
+
+def mean_current(plot, sources, start, stop):
+    """Mean current drawn from the named voltage sources between two times, in A."""
+    if stop <= start:
+        raise ValueError("the averaging window is empty")
+    time = plot["time"]
+    grid = np.linspace(start, stop, 20001)
+    total = np.zeros_like(grid)
+    for source in sources:
+        total -= np.interp(grid, time, plot[f"i({source})"])
+    return float(np.trapezoid(total, grid) / (stop - start))

@@ -1,0 +1,111 @@
+# ==============================================================================
+# test_codes.py    Code extraction from synthetic chain runs
+# ==============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from orodic import chain, codes
+from orodic.raw import RawError, read
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def conversions(name):
+    return codes.conversions(read(CASES / name)[-1])
+
+
+# ------------------------------------------------------------------------------
+# Known code
+# ------------------------------------------------------------------------------
+def test_known_code_ascii():
+    found = conversions("known_code.raw")
+    assert [conversion.code for conversion in found] == [257]
+    assert found[0].time == pytest.approx(320e-6, abs=5e-9)
+
+
+def test_known_code_binary():
+    assert [conversion.code for conversion in conversions("known_code_binary.raw")] == [257]
+
+
+def test_known_figures():
+    result = chain.figures(CASES / "known_code.raw", x=0.5, limit=3.0)
+    assert result["code"] == 257
+    assert result["error_lsb"] == pytest.approx(1.0)
+    assert result["wake_us"] == pytest.approx(311.0, abs=0.01)
+    assert result["supply_ua"] == pytest.approx(52.0, rel=1e-3)
+
+
+def test_ideal_codes():
+    assert codes.ideal_code(-0.5) == pytest.approx(768.0)
+    assert codes.ideal_code(0.0) == pytest.approx(512.0)
+    assert codes.ideal_code(0.5) == pytest.approx(256.0)
+
+
+# ------------------------------------------------------------------------------
+# Swapped electrodes
+# ------------------------------------------------------------------------------
+def test_swapped_electrodes_flip_x():
+    straight = codes.measurand(conversions("known_code.raw")[0].code)
+    swapped = codes.measurand(conversions("swapped.raw")[0].code)
+    assert straight == pytest.approx(0.498, abs=1e-3)
+    assert swapped == pytest.approx(-straight)
+
+
+def test_swapped_error_sign():
+    straight = chain.figures(CASES / "known_code.raw", x=0.5, limit=3.0)
+    swapped = chain.figures(CASES / "swapped.raw", x=-0.5, limit=3.0)
+    assert swapped["error_lsb"] == pytest.approx(-straight["error_lsb"])
+
+
+# ------------------------------------------------------------------------------
+# First code and first settled code, in both orders
+# ------------------------------------------------------------------------------
+def test_first_code_is_the_earliest():
+    late = chain.figures(CASES / "late_settle.raw", x=0.5, limit=3.0)
+    early = chain.figures(CASES / "early_settle.raw", x=0.5, limit=3.0)
+    assert late["code"] == 300
+    assert early["code"] == 257
+
+
+def test_wake_up_waits_for_a_settled_code():
+    late = chain.figures(CASES / "late_settle.raw", x=0.5, limit=3.0)
+    early = chain.figures(CASES / "early_settle.raw", x=0.5, limit=3.0)
+    assert late["wake_us"] == pytest.approx(631.0, abs=0.01)
+    assert early["wake_us"] == pytest.approx(311.0, abs=0.01)
+
+
+def test_no_settled_code_gives_no_wake_up():
+    result = chain.figures(CASES / "known_code.raw", x=0.0, limit=3.0)
+    assert "wake_us" not in result
+    assert result["error_lsb"] == pytest.approx(-255.0)
+
+
+# ------------------------------------------------------------------------------
+# Broken input
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw"])
+def test_broken_raw_is_refused(name):
+    with pytest.raises(RawError):
+        read(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw", "missing.raw"])
+def test_broken_raw_fails_the_command(name):
+    run = subprocess.run([sys.executable, "-m", "orodic.chain", str(CASES / name), "--x", "0.5", "--limit", "3"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "chain:" in run.stderr
+    assert "error_lsb" not in run.stdout
+
+
+def test_command_prints_figures():
+    run = subprocess.run([sys.executable, "-m", "orodic.chain", str(CASES / "known_code.raw"), "--x", "0.5", "--limit", "3"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0
+    assert "error_lsb = 1" in run.stdout
+    assert "wake_us = 311" in run.stdout

@@ -4,10 +4,21 @@
 
 PYTHON ?= python3
 CONFIG := signoff/orodic.toml
+X      ?= 0.5
 
-.PHONY: all rtl test signoff chain clean
+.PHONY: all setup rtl unit signoff test chain clean
 
-all: rtl
+all: setup rtl
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install -q --no-cache-dir -e ".[test]"
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Controller for d_cosim
@@ -21,15 +32,17 @@ build/rtl/orodic_ctrl.vvp: rtl/orodic_ctrl.sv
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: all
+unit: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run $(CONFIG)
 
-# One conversion at tt, x = 0.5
+test: unit signoff
+
+# One conversion at tt, x = 0.5 unless X is given
 chain: all
-	signoff sim $(CONFIG) chain --corner tt --at x=0.5
+	signoff sim $(CONFIG) chain --corner tt --at x=$(X) --samples 0
 
 clean:
 	rm -rf build

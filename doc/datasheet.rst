@@ -129,10 +129,11 @@ cv          GBW 10.7 MHz, DC gain 72 dB, Rf 3.3 MOhm, Cf 10 pF, s_tot 121 Ohm 32
 detector    offset at VDET -0.04 mV, half-wave GBW 21.9 MHz, ripple 0.89 %   14.7 uA
 refhold     buffer offset -0.011 mV, pedestal 0.006 mV, settling 0.011 mV     12.3 uA
 sar_dac     1024 units of 7.84 fF, replica top plate, half-unit rounding      0
-comparator  preamplifier and StrongARM, 0.1 LSB decided in 0.6 ns              1 uA
+comparator  preamplifier and StrongARM, 0.1 LSB decided in 0.6 ns              2 uA
 =========== ================================================================ ========
 
-The block currents include the 2 uA that each draws from the bias. At
+The block currents include the current that each draws from the bias, and the
+bias figure includes its outputs. At
 ss_cold the C/V op-amp's DC gain is 69 dB, against the 70 dB of the plan.
 
 6 Waveforms

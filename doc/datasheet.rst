@@ -93,6 +93,9 @@ ss_cold   -1 LSB      -2 LSB      -3 LSB
 ff_hot    0 LSB       +2 LSB      +4 LSB
 ========= =========== =========== ===========
 
+Released at 8.8 us instead of 9 us, early in the permitted clock period, the
+macro gives the same code at tt, x = +0.5 (``chain_early``, -1 LSB).
+
 The following table gives the other rows of the specification.
 
 ==================================== ========== ============ ===========
@@ -134,7 +137,8 @@ comparator  preamplifier and StrongARM, 0.1 LSB decided in 0.6 ns              2
 
 The block currents include the current that each draws from the bias, and the
 bias figure includes its outputs. At
-ss_cold the C/V op-amp's DC gain is 69 dB, against the 70 dB of the plan.
+ss_cold the C/V op-amp's DC gain is 69 dB, against the 70 dB of the block
+table in ORODIC architecture, section 4.
 
 6 Waveforms
 -----------
@@ -149,6 +153,6 @@ the run's raw file.
 ------------
 
 The model, the logic bench and reset test, the controller's flow, the C/V
-layout, three of the four planted faults, a second PD release time and the
-runs at the crossings of the ranges are not built yet. They stand in
-``signoff/pending`` with their reasons.
+layout, three of the four planted faults and the runs at the crossings of the
+ranges are not built yet. They stand in ``signoff/pending`` with their
+reasons.

@@ -44,8 +44,8 @@ that each note names.
 
 2.3 DC gain of 67 dB at ss_cold
     The first-stage output sits near 0.47 V, which left the input pair 0.14 V
-    of VDS. A smaller, longer pair gives 0.21 V and 69 dB. The plan's 70 dB
-    is not reached at ss_cold (see the pending list of the release notes).
+    of VDS. A smaller, longer pair gives 0.21 V and 69 dB. The 70 dB of the
+    block table in ORODIC architecture, section 4, is not reached at ss_cold.
 
 2.4 Phase margin of 55 degrees at tt after the output device grew
     Its gate capacitance loads the first-stage output. A smaller output device
@@ -69,7 +69,7 @@ that each note names.
     A bootstrapped NMOS leaves its boosted gate floating, with no valid DC
     operating point, so the AC loop bench could not include its on-resistance.
     Low-Vt CMOS of 20/0.15 and 24/0.35 gives at most 0.91 kOhm at ss_cold over
-    0.85 to 0.95 V, inside the 1 kOhm that the plan asks for.
+    0.85 to 0.95 V, inside the 1 kOhm of ORODIC architecture, section 4.
 
 3 Detector
 ----------
@@ -149,3 +149,25 @@ that each note names.
 5.4 No model for short low-Vt PMOS
     pfet_01v8_lvt has no model below l = 0.35 um, so every low-Vt PMOS
     switch uses l = 0.35.
+
+5.5 Comparator leakage of 110 nA in power-down at ff_hot
+    ``powerdown`` read 147 nA from VDDA against the 100 nA limit. Splitting
+    the supply per block put 110 nA in the comparator. The output inverters
+    and the NOR latch hold their state through power-down, and their
+    standard-Vt PMOS leak at 85 C. They are high-Vt now, and the StrongARM's
+    tail is 4/0.5 instead of 2/0.15. The macro then draws 37 nA from VDDA and
+    returns 33 nA into VCM, and the row reads 70 nA.
+
+6 Mismatch
+----------
+
+6.1 Transfer error sigma of 134 LSB at x = +0.5
+    The ten mismatch samples of the chain gave codes from 0 to 447 against
+    256. The ``detector`` bench with four samples at tt gives an offset at
+    VDET from -158 to +31 mV: the pre-bias of the rectifier's MOS diodes rests
+    on the matching of the diodes with the bias stack, and a few mV of
+    threshold mismatch either opens a dead zone or lets both diodes conduct.
+    The reference buffer's offset spreads with a sigma of 2.6 mV in the
+    ``refhold`` bench. The stretch row stays unmet, and the detector's
+    crossover must be redesigned for matching before the corners and mismatch
+    work.

@@ -8,7 +8,7 @@ ORODIC design review
 1 First review
 --------------
 
-The plan was reviewed before any design work by reading and hand calculation
+The plan (ORODIC architecture) was reviewed before any design work by reading and hand calculation
 against the kit's model cards. Each finding below gives the failing case, the
 fix taken into the plan, the run that covers it and its status after the first
 transistor cut. Figures are from the schematic and name their bench and corner.
@@ -109,7 +109,8 @@ transistor cut. Figures are from the schematic and name their bench and corner.
      - moderate
      - One chain run in at most 3.5 minutes on one thread.
      - CI log
-     - A chain run takes 1 min 44 s of one thread at tt (x = +0.5).
+     - A chain run takes 1 min 44 s of one thread at tt (x = +0.5), and the
+       whole sign-off run 6 min 48 s on 8 cores.
 
 2 Second review
 ---------------
@@ -146,9 +147,10 @@ design where the part was still being drawn.
      - PD must fall in the clock period that ends two rising edges before an
        edge that carries the probe's positive peak, which makes that edge
        count 0.
-     - chain, at a second permitted release time
-     - The rule is part of the pin description. The chain runs at one release
-       time; a second one is on the pending list.
+     - chain and chain_early, transfer_error_early_release
+     - Fixed. The rule is part of the pin description, and ``chain_early``
+       releases PD at 8.8 us instead of 9 us: -1 LSB at tt, x = +0.5, the same
+       code as ``chain``.
    * - S3
      - With PD raised and CLK stopped, the synchroniser gets no edge and the
        analog blocks stay on.

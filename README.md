@@ -36,6 +36,7 @@ them), from the run of 2026-12-23.
 |---|---|---|---|---|
 | Transfer error at tt | ±3 LSB | -1 LSB | tt, x = 0 and +0.5 | chain, schematic |
 | Transfer error, every corner | ±8 LSB | +4 LSB | ff_hot, x = +0.5 | chain, schematic (C/V not drawn yet) |
+| Transfer error, PD released early in its window | ±3 LSB | -1 LSB | tt, x = +0.5 | chain_early, schematic |
 | Wake-up to the first code within the limit | 500 us | 317.3 us | every corner | chain, schematic |
 | Active supply current at tt | 120 uA | 68.7 uA | tt, x = -0.5 | chain, schematic |
 | Power-down current, VDDA and VCM | 100 nA | 70.3 nA | ff_hot | powerdown, schematic |

@@ -171,3 +171,12 @@ that each note names.
     ``refhold`` bench. The stretch row stays unmet, and the detector's
     crossover must be redesigned for matching before the corners and mismatch
     work.
+
+7 Controller
+------------
+
+7.1 Two asynchronous loads on the PD synchroniser
+    The synchroniser was set by PD and by RST_N as two asynchronous events of
+    one flop. Icarus ran it, but Yosys refused it ("multiple asynchronous
+    loads unsupported"). One sleep request, the OR of PD and not RST_N, now
+    sets it, and Yosys maps the controller to 254 generic cells.

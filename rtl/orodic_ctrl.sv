@@ -51,12 +51,13 @@ module orodic_ctrl (
     // macro whose clock stops with PD still powers down. Only the release
     // is synchronised.
     logic [1:0] pd_sync;
+    logic       sleep_request;
     logic       asleep;
 
-    always_ff @(posedge clk or posedge pd or negedge rst_n) begin
-        if (!rst_n)
-            pd_sync <= 2'b11;
-        else if (pd)
+    assign sleep_request = pd | !rst_n;
+
+    always_ff @(posedge clk or posedge sleep_request) begin
+        if (sleep_request)
             pd_sync <= 2'b11;
         else
             pd_sync <= {pd_sync[0], 1'b0};

@@ -110,7 +110,7 @@ transistor cut. Figures are from the schematic and name their bench and corner.
      - One chain run in at most 3.5 minutes on one thread.
      - CI log
      - A chain run takes 1 min 44 s of one thread at tt (x = +0.5), and the
-       whole sign-off run 6 min 48 s on 8 cores.
+       whole .ci/run on a fresh clone 6 min 1 s on 8 cores.
 
 2 Second review
 ---------------

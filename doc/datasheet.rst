@@ -144,8 +144,10 @@ table in ORODIC architecture, section 4.
 -----------
 
 The figure shows the first conversion after PD release at tt, x = +0.5, from
-the chain bench (schematic). It is made by ``doc/plots/make_plots.py`` from
-the run's raw file.
+the chain bench (schematic) of the sign-off run. It is made by
+``doc/plots/make_plots.py`` from that run's raw file
+(``build/signoff/orodic/spec/chain/tt_x_0.5/chain.raw``), with the optional
+``plot`` packages of the project installed.
 
 .. image:: plots/chain_frame.png
 

@@ -180,3 +180,17 @@ that each note names.
     one flop. Icarus ran it, but Yosys refused it ("multiple asynchronous
     loads unsupported"). One sleep request, the OR of PD and not RST_N, now
     sets it, and Yosys maps the controller to 254 generic cells.
+
+8 Benches
+---------
+
+8.1 Controller not loaded in the chain
+    The first chain run named the controller's compiled file by a path
+    relative to the project, but each run works in its own folder, so
+    d_cosim found no file and the controller's outputs stayed at their
+    initial levels. The model line now names ``$ROOT/build/rtl/orodic_ctrl.vvp``.
+
+8.2 Comparator offset scan with a shared input network
+    A scratch scan of eight comparators shared one VCM source network on
+    their INP inputs, so INP took eight kicks against one on INN and every
+    decision read INN higher. Each instance now has its own network.

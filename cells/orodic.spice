@@ -8,9 +8,10 @@
 * ------------------------------------------------------------------------------
 * Controller
 * ------------------------------------------------------------------------------
-xctrl VDDD VSS CLK RST_N PD cmp pda park tot c1 trk samp tops cmpclk
+xctrl VDDD VSS CLK RST_N PD cmp pda_n park_n tot c1_n trk samp tops_n cmpclk
++ chop az1 az2
 + ref9 ref8 ref7 ref6 ref5 ref4 ref3 ref2 ref1 ref0
-+ cm9 cm8 cm7 cm6 cm5 cm4 cm3 cm2 cm1 cm0
++ cmn9 cmn8 cmn7 cmn6 cmn5 cmn4 cmn3 cmn2 cmn1 cmn0
 + CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VALID
 + orodic_ctrl
 
@@ -34,22 +35,22 @@ xcvcm  VCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
 * ------------------------------------------------------------------------------
 * Switch drivers
 * ------------------------------------------------------------------------------
-* Each control gets an inverter for the low-active gate and a second one for
-* the high-active gate, so the PMOS side turns on one gate delay earlier.
-xdpdb  pda      VSS VSS VDDD VDDD pd_b     sky130_fd_sc_hd__inv_2
-xdpdt  pd_b     VSS VSS VDDD VDDD pd_t     sky130_fd_sc_hd__inv_2
-xdpkb  park     VSS VSS VDDD VDDD park_b   sky130_fd_sc_hd__inv_2
-xdpkt  park_b   VSS VSS VDDD VDDD park_t   sky130_fd_sc_hd__inv_2
+* Each control gets two inverters in series, one for each gate polarity of
+* its switches. The controller's active-low outputs are low in power-down.
+xdpdt  pda_n    VSS VSS VDDD VDDD pd_t     sky130_fd_sc_hd__inv_2
+xdpdb  pd_t     VSS VSS VDDD VDDD pd_b     sky130_fd_sc_hd__inv_2
+xdpkt  park_n   VSS VSS VDDD VDDD park_t   sky130_fd_sc_hd__inv_2
+xdpkb  park_t   VSS VSS VDDD VDDD park_b   sky130_fd_sc_hd__inv_2
 xdtob  tot      VSS VSS VDDD VDDD tot_b    sky130_fd_sc_hd__inv_2
 xdtot  tot_b    VSS VSS VDDD VDDD tot_t    sky130_fd_sc_hd__inv_2
-xds1b  c1       VSS VSS VDDD VDDD c1_b     sky130_fd_sc_hd__inv_2
-xds1t  c1_b     VSS VSS VDDD VDDD c1_t     sky130_fd_sc_hd__inv_2
+xds1t  c1_n     VSS VSS VDDD VDDD c1_t     sky130_fd_sc_hd__inv_2
+xds1b  c1_t     VSS VSS VDDD VDDD c1_b     sky130_fd_sc_hd__inv_2
 xdtrb  trk      VSS VSS VDDD VDDD trk_b    sky130_fd_sc_hd__inv_1
 xdtrt  trk_b    VSS VSS VDDD VDDD trk_t    sky130_fd_sc_hd__inv_1
 xdsab  samp     VSS VSS VDDD VDDD samp_b   sky130_fd_sc_hd__inv_2
 xdsat  samp_b   VSS VSS VDDD VDDD samp_t   sky130_fd_sc_hd__inv_2
-xdtpb  tops     VSS VSS VDDD VDDD tops_b   sky130_fd_sc_hd__inv_1
-xdtpt  tops_b   VSS VSS VDDD VDDD tops_t   sky130_fd_sc_hd__inv_1
+xdtpt  tops_n   VSS VSS VDDD VDDD tops_t   sky130_fd_sc_hd__inv_1
+xdtpb  tops_t   VSS VSS VDDD VDDD tops_b   sky130_fd_sc_hd__inv_1
 xdckb  cmpclk   VSS VSS VDDD VDDD cmpclk_b sky130_fd_sc_hd__inv_1
 xdckt  cmpclk_b VSS VSS VDDD VDDD cmpclk_t sky130_fd_sc_hd__inv_2
 
@@ -66,26 +67,26 @@ xdr1   ref1 VSS VSS VDDD VDDD refb1 sky130_fd_sc_hd__inv_1
 xdr0   ref0 VSS VSS VDDD VDDD refb0 sky130_fd_sc_hd__inv_1
 
 * bottom plates, VCM side
-xdc9b  cm9   VSS VSS VDDD VDDD cm9_b sky130_fd_sc_hd__inv_2
-xdc9t  cm9_b VSS VSS VDDD VDDD cm9_t sky130_fd_sc_hd__inv_2
-xdc8b  cm8   VSS VSS VDDD VDDD cm8_b sky130_fd_sc_hd__inv_1
-xdc8t  cm8_b VSS VSS VDDD VDDD cm8_t sky130_fd_sc_hd__inv_1
-xdc7b  cm7   VSS VSS VDDD VDDD cm7_b sky130_fd_sc_hd__inv_1
-xdc7t  cm7_b VSS VSS VDDD VDDD cm7_t sky130_fd_sc_hd__inv_1
-xdc6b  cm6   VSS VSS VDDD VDDD cm6_b sky130_fd_sc_hd__inv_1
-xdc6t  cm6_b VSS VSS VDDD VDDD cm6_t sky130_fd_sc_hd__inv_1
-xdc5b  cm5   VSS VSS VDDD VDDD cm5_b sky130_fd_sc_hd__inv_1
-xdc5t  cm5_b VSS VSS VDDD VDDD cm5_t sky130_fd_sc_hd__inv_1
-xdc4b  cm4   VSS VSS VDDD VDDD cm4_b sky130_fd_sc_hd__inv_1
-xdc4t  cm4_b VSS VSS VDDD VDDD cm4_t sky130_fd_sc_hd__inv_1
-xdc3b  cm3   VSS VSS VDDD VDDD cm3_b sky130_fd_sc_hd__inv_1
-xdc3t  cm3_b VSS VSS VDDD VDDD cm3_t sky130_fd_sc_hd__inv_1
-xdc2b  cm2   VSS VSS VDDD VDDD cm2_b sky130_fd_sc_hd__inv_1
-xdc2t  cm2_b VSS VSS VDDD VDDD cm2_t sky130_fd_sc_hd__inv_1
-xdc1b  cm1   VSS VSS VDDD VDDD cm1_b sky130_fd_sc_hd__inv_1
-xdc1t  cm1_b VSS VSS VDDD VDDD cm1_t sky130_fd_sc_hd__inv_1
-xdc0b  cm0   VSS VSS VDDD VDDD cm0_b sky130_fd_sc_hd__inv_1
-xdc0t  cm0_b VSS VSS VDDD VDDD cm0_t sky130_fd_sc_hd__inv_1
+xdc9t  cmn9  VSS VSS VDDD VDDD cm9_t sky130_fd_sc_hd__inv_2
+xdc9b  cm9_t VSS VSS VDDD VDDD cm9_b sky130_fd_sc_hd__inv_2
+xdc8t  cmn8  VSS VSS VDDD VDDD cm8_t sky130_fd_sc_hd__inv_1
+xdc8b  cm8_t VSS VSS VDDD VDDD cm8_b sky130_fd_sc_hd__inv_1
+xdc7t  cmn7  VSS VSS VDDD VDDD cm7_t sky130_fd_sc_hd__inv_1
+xdc7b  cm7_t VSS VSS VDDD VDDD cm7_b sky130_fd_sc_hd__inv_1
+xdc6t  cmn6  VSS VSS VDDD VDDD cm6_t sky130_fd_sc_hd__inv_1
+xdc6b  cm6_t VSS VSS VDDD VDDD cm6_b sky130_fd_sc_hd__inv_1
+xdc5t  cmn5  VSS VSS VDDD VDDD cm5_t sky130_fd_sc_hd__inv_1
+xdc5b  cm5_t VSS VSS VDDD VDDD cm5_b sky130_fd_sc_hd__inv_1
+xdc4t  cmn4  VSS VSS VDDD VDDD cm4_t sky130_fd_sc_hd__inv_1
+xdc4b  cm4_t VSS VSS VDDD VDDD cm4_b sky130_fd_sc_hd__inv_1
+xdc3t  cmn3  VSS VSS VDDD VDDD cm3_t sky130_fd_sc_hd__inv_1
+xdc3b  cm3_t VSS VSS VDDD VDDD cm3_b sky130_fd_sc_hd__inv_1
+xdc2t  cmn2  VSS VSS VDDD VDDD cm2_t sky130_fd_sc_hd__inv_1
+xdc2b  cm2_t VSS VSS VDDD VDDD cm2_b sky130_fd_sc_hd__inv_1
+xdc1t  cmn1  VSS VSS VDDD VDDD cm1_t sky130_fd_sc_hd__inv_1
+xdc1b  cm1_t VSS VSS VDDD VDDD cm1_b sky130_fd_sc_hd__inv_1
+xdc0t  cmn0  VSS VSS VDDD VDDD cm0_t sky130_fd_sc_hd__inv_1
+xdc0b  cm0_t VSS VSS VDDD VDDD cm0_b sky130_fd_sc_hd__inv_1
 
 * Wire loads
 cwvg   E1   VSS 50f

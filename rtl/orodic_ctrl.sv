@@ -9,16 +9,19 @@ module orodic_ctrl (
     input  logic       rst_n,
     input  logic       pd,
     input  logic       cmp,
-    output logic       pda,
-    output logic       park,
+    output logic       pda_n,
+    output logic       park_n,
     output logic       tot,
-    output logic       c1,
+    output logic       c1_n,
     output logic       trk,
     output logic       samp,
-    output logic       top,
+    output logic       top_n,
     output logic       cmpclk,
+    output logic       chop,
+    output logic       az1,
+    output logic       az2,
     output logic [9:0] ref_sel,
-    output logic [9:0] cm_sel,
+    output logic [9:0] cm_n,
     output logic [9:0] code,
     output logic       valid
 );
@@ -35,7 +38,10 @@ module orodic_ctrl (
     localparam int HOLD        = 256;
     localparam int ARRAY_FREE  = 257;
     localparam int ARRAY_SAMP  = 258;
+    localparam int STORE       = 259;
     localparam int C1_PHASE    = 260;
+    localparam int STAGE1_HOLD = 478;
+    localparam int STAGE2_HOLD = 479;
     localparam int TOP_RELEASE = 480;
     localparam int SAMP_END    = 481;
     localparam int ARRAY_VCM   = 482;
@@ -85,48 +91,57 @@ module orodic_ctrl (
     assign trial     = 4'd9 - step[3:0];
     assign decided   = 4'd10 - step[3:0];
 
+    // Every output is low in the power-down state, so the five that are
+    // asserted there are active low. A controller with cleared registers then
+    // leaves the analog blocks parked, and so does ngspice's d_cosim, whose
+    // outputs are zero at the operating point.
     always_ff @(posedge clk or posedge asleep) begin
         if (asleep) begin
             count   <= 9'd0;
             first   <= 1'b1;
-            pda     <= 1'b1;
-            park    <= 1'b1;
+            pda_n   <= 1'b0;
+            park_n  <= 1'b0;
             tot     <= 1'b0;
-            c1      <= 1'b1;
+            c1_n    <= 1'b0;
             trk     <= 1'b0;
             samp    <= 1'b0;
-            top     <= 1'b1;
+            top_n   <= 1'b0;
             cmpclk  <= 1'b0;
+            az1     <= 1'b0;
+            az2     <= 1'b0;
             ref_sel <= 10'd0;
-            cm_sel  <= 10'h3ff;
+            cm_n    <= 10'd0;
             valid   <= 1'b0;
         end else begin
             count <= next;
-            pda   <= 1'b0;
+            pda_n <= 1'b1;
             valid <= 1'b0;
 
             // phases and hold
             if (first && next == PARK_END) begin
-                first <= 1'b0;
-                park  <= 1'b0;
-                tot   <= 1'b1;
-                c1    <= 1'b0;
-                trk   <= 1'b1;
+                first  <= 1'b0;
+                park_n <= 1'b1;
+                tot    <= 1'b1;
+                c1_n   <= 1'b1;
+                trk    <= 1'b1;
             end
             if (!first) begin
                 case (next)
                     HOLD:        trk    <= 1'b0;
-                    ARRAY_FREE:  cm_sel <= 10'd0;
+                    ARRAY_FREE:  cm_n   <= 10'h3ff;
                     ARRAY_SAMP:  samp   <= 1'b1;
-                    C1_PHASE:    begin tot <= 1'b0; c1 <= 1'b1; end
-                    TOP_RELEASE: top    <= 1'b0;
+                    STORE:       begin az1 <= 1'b1; az2 <= 1'b1; end
+                    C1_PHASE:    begin tot <= 1'b0; c1_n <= 1'b0; end
+                    STAGE1_HOLD: az1    <= 1'b0;
+                    STAGE2_HOLD: az2    <= 1'b0;
+                    TOP_RELEASE: top_n  <= 1'b1;
                     SAMP_END:    samp   <= 1'b0;
-                    ARRAY_VCM:   cm_sel <= 10'h3ff;
-                    TOT_PHASE:   begin tot <= 1'b1; c1 <= 1'b0; end
+                    ARRAY_VCM:   cm_n   <= 10'd0;
+                    TOT_PHASE:   begin tot <= 1'b1; c1_n <= 1'b1; end
                     RESTART: begin
                         ref_sel <= 10'd0;
-                        cm_sel  <= 10'h3ff;
-                        top     <= 1'b1;
+                        cm_n    <= 10'd0;
+                        top_n   <= 1'b0;
                         trk     <= 1'b1;
                     end
                     default: ;
@@ -141,17 +156,30 @@ module orodic_ctrl (
                     cmpclk <= 1'b0;
                     if (next != SEARCH && !cmp) begin
                         ref_sel[decided] <= 1'b0;
-                        cm_sel[decided]  <= 1'b1;
+                        cm_n[decided]    <= 1'b0;
                     end
                     if (next != DONE) begin
                         ref_sel[trial] <= 1'b1;
-                        cm_sel[trial]  <= 1'b0;
+                        cm_n[trial]    <= 1'b1;
                     end
                 end
             end
             if (!first && next == DONE)
                 valid <= 1'b1;
         end
+    end
+
+    // -------------------------------------------------------------------------
+    // Detector chopper
+    // -------------------------------------------------------------------------
+    // CHOP changes on the falling edge, half a clock away from every frame
+    // event, and is low around every even count, so the hold (256) and the
+    // top-plate release (480) see the same chop state.
+    always_ff @(negedge clk or posedge asleep) begin
+        if (asleep)
+            chop <= 1'b0;
+        else
+            chop <= !count[0];
     end
 
     // -------------------------------------------------------------------------

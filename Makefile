@@ -2,13 +2,15 @@
 # Makefile    Build, tests and sign-off of ORODIC
 # ==============================================================================
 
-PYTHON ?= python3
-CONFIG := signoff/orodic.toml
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+CONFIG  := signoff/orodic.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 X      ?= 0.5
 
-.PHONY: all setup rtl unit signoff test chain clean
+.PHONY: all setup rtl layout unit signoff test chain clean
 
-all: setup rtl
+all: setup rtl layout
 
 # ------------------------------------------------------------------------------
 # Python packages
@@ -30,13 +32,20 @@ build/rtl/orodic_ctrl.vvp: rtl/orodic_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # ------------------------------------------------------------------------------
+# Layout of the C/V converter, with KLayout's Python
+# ------------------------------------------------------------------------------
+layout:
+	$(PYTHON_EXE) layout/cv.py
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 unit: all
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration is run, and any failure fails the target
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 

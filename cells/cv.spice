@@ -7,7 +7,9 @@
 * ------------------------------------------------------------------------------
 * Bias mirror
 * ------------------------------------------------------------------------------
-* 2 uA in, 6 uA tail and about 24 uA sink, long L for output resistance
+* 2 uA in, 6 uA tail and about 24 uA sink, long L for output resistance.
+* xmib and xmtail are drawn as 4 um fingers, and the extracted tail carries
+* 6.0 uA. The single w=12 device here falls in another model bin and gives 6.4.
 xmib   IB    IB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=4   l=8    ad=1.16  as=1.16  pd=8.58   ps=8.58
 xmtail tail  IB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=12  l=8    ad=3.48  as=3.48  pd=24.58  ps=24.58
 xmsink VCV   IB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=44  l=8    ad=12.76 as=12.76 pd=88.58  ps=88.58
@@ -15,10 +17,12 @@ xmsink VCV   IB    VSS   VSS   sky130_fd_pr__nfet_01v8     w=44  l=8    ad=12.76
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
-* Pair in weak inversion, VCM side drives n1 so that E1 is the inverting input
+* Pair in weak inversion, VCM side drives n1 so that E1 is the inverting input.
+* Drawn as four 3.5 um fingers each in common centroid, with tied end dummies.
 xm1    n1    VCM   tail  VSS   sky130_fd_pr__nfet_01v8_lvt w=14  l=5    ad=4.06  as=4.06  pd=28.58  ps=28.58
 xm2    mir   E1    tail  VSS   sky130_fd_pr__nfet_01v8_lvt w=14  l=5    ad=4.06  as=4.06  pd=28.58  ps=28.58
-* Low-Vt mirror in weak inversion keeps the pair out of triode at 1.62 V
+* Low-Vt mirror in weak inversion keeps the pair out of triode at 1.62 V.
+* Drawn as four 10 um fingers each in common centroid, with tied end dummies.
 xm3    mir   mir   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=40  l=4    ad=11.6  as=11.6  pd=80.58  ps=80.58
 xm4    n1    mir   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=40  l=4    ad=11.6  as=11.6  pd=80.58  ps=80.58
 
@@ -30,8 +34,10 @@ xm4    n1    mir   VDDA  VDDA  sky130_fd_pr__pfet_01v8_lvt w=40  l=4    ad=11.6 
 * 6 dB. The mismatch in VSG against the mirror costs a systematic offset of a
 * few mV, and at ss_cold leaves xm1 with only about 0.2 V of VDS.
 xm5    VCV   n1    VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=100 l=0.5  ad=29.0  as=29.0  pd=200.58 ps=200.58
+* Top plate on n1
 xcc    n1    nz    sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-* About 33 kOhm, zero placed below the loop crossover for phase lead
+* About 33 kOhm, zero placed below the loop crossover for phase lead, drawn
+* as four segments of 25 um
 xrz    nz    VCV   VSS   sky130_fd_pr__res_high_po w=1    l=RZ_L
 
 * ------------------------------------------------------------------------------
@@ -40,7 +46,8 @@ xrz    nz    VCV   VSS   sky130_fd_pr__res_high_po w=1    l=RZ_L
 * Cf of 10 pF, top plate on the virtual ground
 xcf1   E1    VCV   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcf2   E1    VCV   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* Rf of 3.3 MOhm at tt (3.0 at ff_hot), RfCf of 33 us at tt
+* Rf of 3.3 MOhm at tt (3.0 at ff_hot), RfCf of 33 us at tt, drawn under Cf
+* as 80 segments of 41.35 um
 xrf1   E1    rf1   VSS   sky130_fd_pr__res_high_po w=0.35 l=RF_L
 xrf2   rf1   rf2   VSS   sky130_fd_pr__res_high_po w=0.35 l=RF_L
 xrf3   rf2   rf3   VSS   sky130_fd_pr__res_high_po w=0.35 l=RF_L
@@ -69,14 +76,6 @@ xpvp   VCV   PARKB VCM   VDDA  sky130_fd_pr__pfet_01v8_lvt w=12  l=0.35 ad=3.48 
 xpdib  IB    PD    VSS   VSS   sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
 xpdmir mir   PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
 xpdn1  n1    PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
-
-* Wire loads
-cwe1   E1    VSS   30f
-cwe2   E2    VSS   30f
-cwvcv  VCV   VSS   150f
-cwn1   n1    VSS   10f
-cwmir  mir   VSS   5f
-cwnz   nz    VSS   20f
 
 .param RZ_L = 100
 .param RF_L = 827

@@ -33,15 +33,17 @@ module orodic_ctrl (
     // release must stay on multiples of 16, where the probe peaks, so that the
     // detector ripple is sampled at the same phase in both measurements.
     // s_tot and s_c1 change at probe zero crossings (4 mod 16), where the
-    // charge on C2 is zero and no DC step is left on Cf.
+    // charge on C2 is zero and no DC step is left on Cf. The comparator's
+    // offset storage ends on a probe peak too (464), where the array's
+    // sampling current through the top-plate switch equals that at 480.
     localparam int PARK_END    = 36;
     localparam int HOLD        = 256;
     localparam int ARRAY_FREE  = 257;
     localparam int ARRAY_SAMP  = 258;
     localparam int STORE       = 259;
     localparam int C1_PHASE    = 260;
-    localparam int STAGE1_HOLD = 478;
-    localparam int STAGE2_HOLD = 479;
+    localparam int STAGE1_HOLD = 463;
+    localparam int STAGE2_HOLD = 464;
     localparam int TOP_RELEASE = 480;
     localparam int SAMP_END    = 481;
     localparam int ARRAY_VCM   = 482;

@@ -71,6 +71,14 @@ that each note names.
     Low-Vt CMOS of 20/0.15 and 24/0.35 gives at most 0.91 kOhm at ss_cold over
     0.85 to 0.95 V, inside the 1 kOhm of ORODIC architecture, section 4.
 
+2.9 Gain-bandwidth lost in the extraction
+    The extracted op-amp gives 9.64 MHz at tt against 10.7 MHz on the
+    schematic (``cv_loop``). About half is the tail: drawn as three 4 um
+    fingers like the bias diode it carries 6.0 uA, while the schematic's
+    single w = 12 device falls in another model bin and carried 6.4 uA. The
+    rest is wiring, most of it Magic counting met4 over each MIM's bottom
+    plate as 4 % of extra capacitance. The row's margin at tt is now 7 %.
+
 3 Detector
 ----------
 
@@ -181,6 +189,15 @@ that each note names.
     loads unsupported"). One sleep request, the OR of PD and not RST_N, now
     sets it, and Yosys maps the controller to 254 generic cells.
 
+7.2 Operating point solved with the blocks awake
+    At ss_cold the chain's operating point converged only by ngspice's
+    transient fallback. d_cosim holds every output at zero until its first
+    event, so the operating point was solved with the bias on, the park
+    released and E2, the array's bottom plates and TOP floating on off
+    switches, a state that the controller never has. Every controller output
+    is now low in power-down (pda_n, park_n, c1_n, top_n and cm_n are active
+    low), and the operating point converges directly in the parked state.
+
 8 Benches
 ---------
 
@@ -194,3 +211,11 @@ that each note names.
     A scratch scan of eight comparators shared one VCM source network on
     their INP inputs, so INP took eight kicks against one on INN and every
     decision read INN higher. Each instance now has its own network.
+
+9 Layout
+--------
+
+9.1 Met3 notch between via2 pads
+    The 0.5 um via2 pads on a 0.4 um met3 riser left a 0.2 um notch between
+    two vias 0.7 um apart, which both DRC decks flagged as m3.2. The risers
+    are now 0.5 um wide, the same as the pads.

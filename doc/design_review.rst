@@ -166,3 +166,213 @@ design where the part was still being drawn.
        standard-Vt device off in series covers VCM to VSS too.
      - powerdown supply_na
      - Fixed in the bench and the cells.
+
+3 Review of the first transistor cut
+------------------------------------
+
+The first transistor cut was read as netlists and waveforms and run again from
+a fresh clone, with block benches under fixed-seed mismatch. Its findings and
+their status are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - Ten fixed seeds of mismatch_spread (tt, x = +0.5) read codes 0 to 447
+       against 256, sigma 134 LSB. The detector's offset at VDET has sigma
+       38 to 54 mV, from a diode pre-bias set by unlike devices and op-amp
+       offsets through noise gains near 8.
+     - serious
+     - Detector offset sigma of at most 0.5 mV at VDET, set by op-amp input
+       offsets alone and chopped at CLK/2 (section 5 of this record).
+     - detector_offset (30 seeds), mismatch_spread
+     - DETECTOR_STATUS
+   * - D2
+     - The detector bench took its offset from two instances, one for each
+       input amplitude, so under mismatch the figure mixed two draws.
+     - moderate
+     - One instance at every amplitude, by alterparam and reset.
+     - detector_offset
+     - DETECTOR_BENCH_STATUS
+   * - D3
+     - Buffer offset sigma 2.1 to 3.0 mV, which moves the code by 2.0 LSB/mV
+       at x = -0.5, where no mismatch row looked.
+     - serious
+     - Flip-around hold, which cancels the buffer's offset and keeps its
+       inputs at VCM.
+     - refhold_offset (30 seeds), mismatch_spread_low
+     - REFHOLD_STATUS
+   * - D4
+     - The comparator's offset was not measured. By the kit's coefficients it
+       is several mV, divided by a preamplifier gain of about 4.
+     - serious
+     - Offset stored while the array samples, with about 100 of gain ahead of
+       the latch, measured with the array in its sequence.
+     - comparator_offset (30 seeds)
+     - COMPARATOR_STATUS
+   * - D5
+     - The array's groups were written with m=, and copies made with m share
+       one draw that is not scaled down, so the run's sigma was not the
+       silicon's.
+     - serious
+     - Every unit its own instance, array and replica.
+     - mismatch_spread
+     - ARRAY_STATUS
+   * - D6
+     - Systematic drift over corners, +4 LSB at ff_hot and -3 LSB at ss_cold
+       at x = +0.5, from the detector's crossover.
+     - moderate
+     - Every corner within 3 LSB on the schematic before extraction.
+     - transfer_error
+     - D6_STATUS
+   * - D7
+     - The chain's operating point converged only through ngspice's transient
+       fallback at ss_cold.
+     - moderate
+     - Every controller output is low in power-down, so the operating point,
+       at which d_cosim's outputs are still zero, is solved in the parked
+       state (design notes, 7.2).
+     - chain run logs
+     - Closed. The chain at ss_cold converges without gmin or source stepping
+       (chain, ss_cold, x = +0.5).
+
+4 Review of the offset plan
+---------------------------
+
+The offset budget and the work that follows from it were read against the
+specification, the plan and the sign-off tool's manual. Five faults were
+found and fixed in the plan before this work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 34 26
+
+   * - #
+     - Failing case
+     - Fix
+     - Status
+   * - P1
+     - Storing a gain-of-4 preamplifier's offset leaves the latch pair's
+       20 mV sigma divided by 4, about 14 LSB.
+     - At least 80 of gain ahead of the latch with its offset stored, measured
+       with the array in its sequence.
+     - P1_STATUS
+   * - P2
+     - Chopping at the probe rate leaves 1/27 of the offset after the RC², a
+       closed-loop hold around a separate amplifier raises the sampled ripple
+       tenfold, and 1 pF of auto-zero storage droops 0.36 mV.
+     - Flip-around hold, detector chopped at CLK/2 or CLK/4 or auto-zeroed on
+       at least 10 pF every frame, and one review of the chosen schemes.
+     - Chopping at CLK/2 chosen and reviewed (section 5 of this record).
+   * - P3
+     - The crossings run were not the specification's, so ff at 1.62 V and
+       85 C never ran.
+     - The specification's crossings, from a configuration outside signoff/.
+     - P3_STATUS
+   * - P4
+     - A binding offset row at its budget over 10 seeds reads above it with
+       probability 0.44.
+     - Block offset rows take 30 fixed seeds.
+     - P4_STATUS
+   * - P5
+     - The plan's sequence predated the controller, so a model built from it
+       would switch the sensor off the zero crossing.
+     - The plan follows the controller, and the model takes its switch events
+       from the RTL.
+     - The plan and the datasheet follow the controller. The model is not
+       built yet.
+
+5 Review of the offset schemes
+------------------------------
+
+The offset schemes (datasheet, section 5) were reviewed before any of their
+circuits were designed, from the specification, the plan and the schemes
+alone, by hand calculation and by small sketch circuits of kit devices with
+ideal bias sources. Those sketches show each mechanism and its rough size,
+not the final design's values. Every fix below was taken into the schemes
+before the circuits were designed, and no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - O1
+     - A half-wave stage with gain 1 cannot reach 0.4 V of peak at ss_cold,
+       because the rectifying diode's drop lies between its output and the
+       sink node. Clipped to 0.16 V, the codes at x = +0.5, 0 and -0.5 read
+       468, 740 and 971.
+     - serious
+     - The half-wave gain stays 0.5 (0.2 V of peak), with the summing weight
+       raised to 6 so that G stays 1.5, and its output nodes at least 0.15 V
+       inside the rails at ss_cold.
+     - detector at ss_cold, chain at ss_cold
+     - O1_STATUS
+   * - O2
+     - The chopper does not modulate the second stage's gate voltage against
+       the mirror's, which reaches the input divided by the first-stage gain.
+       With a gain of 15 (standard-Vt mirror at ss_cold) the residual is about
+       1 mV, up to 9 LSB at x = +0.5.
+     - serious
+     - First-stage gain of at least 150, low-Vt mirror with a transmission-gate
+       output chopper, second-stage device at the mirror's length and current
+       density. The residual is a line of the detector's budget, and above
+       0.03 mV input-referred the detector moves to auto-zero with a new
+       review.
+     - detector_offset at every corner and over 30 seeds
+     - O2_STATUS
+   * - O3
+     - Both crossings fall in the same chop state, so a raw op-amp offset
+       shifts them and adds about 1.1 delta squared over Vp at VDET, always
+       positive: +0.74 LSB at x = +0.5 for 5 mV.
+     - moderate
+     - Raw half-wave offset sigma of at most 1.5 mV by area, and a one-sided
+       line in the budget.
+     - detector error_p05_lsb over 30 seeds
+     - O3_STATUS
+   * - O4
+     - The pre-bias stack and the diodes draw their thresholds independently,
+       so the stack does not follow mismatch. With minimum devices the spread
+       is 33 mV and the code error about 1.5 LSB sigma.
+     - moderate
+     - Diodes and stack devices sized for sigma of at most 5 mV, the stack
+       ratio clear of conduction of both diodes at 3 sigma, and a line in the
+       budget.
+     - detector_offset over 30 seeds
+     - O4_STATUS
+   * - O5
+     - The crossing residues depend on amplitude, so one offset at VDET does
+       not describe the detector's code error.
+     - minor
+     - The detector bench also prints its code error at the amplitude pairs
+       of the three test points.
+     - detector error_*_lsb
+     - O5_STATUS
+   * - O6
+     - Comparator storage ending at 479 holds the top-plate switch's drop of a
+       ripple current 45 degrees away from the sample at 480: 0.48 LSB at
+       x = -0.5 for a 14 kOhm switch at ss_cold.
+     - minor
+     - Storage released at 463 and 464, a multiple of 16 like 480.
+     - comparator_offset, chain
+     - Fixed in the controller.
+
+The review also found sound the chop timing (CHOP low at both sampling counts,
+every transition half a clock from the frame's events), the RC² attenuation
+of the chop residue, the ripple, the flip-around hold's cancellation and
+injection, the comparator's storage window and its injection, the chopper's
+on-resistance at ss_cold when sized for it, the array's unit matching, the
+budget's arithmetic, the chopper drivers' current and the run time (chopping
+adds about 6 % to a chain run).

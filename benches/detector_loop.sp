@@ -1,5 +1,5 @@
 * ==============================================================================
-* detector_loop.sp    Rectifier op-amp loop gains, Tian injection
+* detector_loop.sp    Rectifier op-amp loop gains in both chop states
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -21,6 +21,12 @@ rpark  parksrc  park 50
 vparkb parkbsrc 0 {vdd}
 rparkb parkbsrc parkb 50
 
+* Chop state, altered between the runs
+vchop  chopsrc  0 {vdd}
+rchop  chopsrc  chop 50
+vchopb chopbsrc 0 0
+rchopb chopbsrc chopb 50
+
 vvcm   vcmsrc 0 {vcm}
 rvcm   vcmsrc vcm 100
 
@@ -28,9 +34,9 @@ rvcm   vcmsrc vcm 100
 * Bias, two cells for four cores
 * ------------------------------------------------------------------------------
 xbias1 vdda 0 pd pdb ib_sp ib_hp ib_hn bias1_cmp bias
-xlbias1c bias1_cmp bias1_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb1c  bias1_cmp bias1_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias2 vdda 0 pd pdb ib_x1 ib_sn ib_x2 bias2_cmp bias
-xlbias2c bias2_cmp bias2_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb2c  bias2_cmp bias2_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlx1   ib_x1 ib_x1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlx2   ib_x2 ib_x2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -45,12 +51,14 @@ rinn   innsrc inn 100
 * ------------------------------------------------------------------------------
 * Half-wave loop broken at the inverting gate
 * ------------------------------------------------------------------------------
-xhp    vdda 0 ib_hp pd pdb park parkb vcm inp dhp nhp ghp nsp nsp php detector_core
+xhp    vdda 0 ib_hp pd pdb park parkb vcm chop chopb inp dhp nhp ghp nsp nsp php
++ detector_core
 chp    dhp vcm 8p
 vihp   ghp nhp dc 0 ac 0
 iihp   0 ghp dc 0 ac 0
 
-xhn    vdda 0 ib_hn pd pdb park parkb vcm inn dhn nhn ghn nsn nsn phn detector_core
+xhn    vdda 0 ib_hn pd pdb park parkb vcm chop chopb inn dhn nhn ghn nsn nsn phn
++ detector_core
 chn    dhn vcm 8p
 vihn   ghn nhn dc 0 ac 0
 iihn   0 ghn dc 0 ac 0
@@ -58,88 +66,114 @@ iihn   0 ghn dc 0 ac 0
 * ------------------------------------------------------------------------------
 * Summing loop broken at the inverting gate
 * ------------------------------------------------------------------------------
-xsp    vdda 0 ib_sp pd pdb park parkb vcm inp dsp hsp hsp nssp gssp pssp detector_core
+xsp    vdda 0 ib_sp pd pdb park parkb vcm chop chopb inp dsp hsp hsp nssp gssp pssp
++ detector_core
 csp    dsp vcm 8p
 visp   gssp nssp dc 0 ac 0
 iisp   0 gssp dc 0 ac 0
 
-xsn    vdda 0 ib_sn pd pdb park parkb vcm inn dsn hsn hsn nssn gssn pssn detector_core
+xsn    vdda 0 ib_sn pd pdb park parkb vcm chop chopb inn dsn hsn hsn nssn gssn pssn
++ detector_core
 csn    dsn vcm 8p
 visn   gssn nssn dc 0 ac 0
 iisn   0 gssn dc 0 ac 0
 
 .save v(nhp) v(ghp) v(php) v(nhn) v(ghn) v(phn) v(nssp) v(gssp) v(nssn) v(gssn)
-+ i(vihp) i(vihn) i(visp) i(visn)
++ i(vihp) i(vihn) i(visp) i(visn) v(vdda)
 
 .control
 
-* Voltage injection
-alter @vihp[acmag] = 1
-alter @vihn[acmag] = 1
-alter @visp[acmag] = 1
-alter @visn[acmag] = 1
-ac dec 40 1k 1g
-let tvhp = -v(nhp)/v(ghp)
-let tvhn = -v(nhn)/v(ghn)
-let tvsp = -v(nssp)/v(gssp)
-let tvsn = -v(nssn)/v(gssn)
-let ahp = -v(php)/v(ghp)
-let ahn = -v(phn)/v(ghn)
-set volt = $curplot
+* ------------------------------------------------------------------------------
+* Tian's voltage and current injections, once per chop state
+* ------------------------------------------------------------------------------
+let vddv = @vdda[dc]
+let pm = vector(8)
+let gbw = vector(4)
+let state = 0
+while state < 2
+  if state = 1
+    alter @vchop[dc] = 0
+    alter @vchopb[dc] = $&vddv
+  end
 
-* Current injection
-alter @vihp[acmag] = 0
-alter @vihn[acmag] = 0
-alter @visp[acmag] = 0
-alter @visn[acmag] = 0
-alter @iihp[acmag] = 1
-alter @iihn[acmag] = 1
-alter @iisp[acmag] = 1
-alter @iisn[acmag] = 1
-ac dec 40 1k 1g
+  alter @vihp[acmag] = 1
+  alter @vihn[acmag] = 1
+  alter @visp[acmag] = 1
+  alter @visn[acmag] = 1
+  alter @iihp[acmag] = 0
+  alter @iihn[acmag] = 0
+  alter @iisp[acmag] = 0
+  alter @iisn[acmag] = 0
+  ac dec 40 1k 1g
+  let tvhp = -v(nhp)/v(ghp)
+  let tvhn = -v(nhn)/v(ghn)
+  let tvsp = -v(nssp)/v(gssp)
+  let tvsn = -v(nssn)/v(gssn)
+  let ahp = mag(v(php)/v(ghp))
+  let ahn = mag(v(phn)/v(ghn))
+  set volt = $curplot
 
-* Loop gain from both runs, and the open-loop gain at 1 MHz as GBW
-let tihp = i(vihp)/(1 - i(vihp))
-let tihn = i(vihn)/(1 - i(vihn))
-let tisp = i(visp)/(1 - i(visp))
-let tisn = i(visn)/(1 - i(visn))
-let thp = ({$volt}.tvhp*tihp - 1)/({$volt}.tvhp + tihp + 2)
-let thn = ({$volt}.tvhn*tihn - 1)/({$volt}.tvhn + tihn + 2)
-let tsp = ({$volt}.tvsp*tisp - 1)/({$volt}.tvsp + tisp + 2)
-let tsn = ({$volt}.tvsn*tisn - 1)/({$volt}.tvsn + tisn + 2)
-let ghp = mag({$volt}.ahp)
-let ghn = mag({$volt}.ahn)
-let mhp = db(thp)
-let mhn = db(thn)
-let msp = db(tsp)
-let msn = db(tsn)
-let phhp = cph(thp)*180/pi
-let phhn = cph(thn)*180/pi
-let phsp = cph(tsp)*180/pi
-let phsn = cph(tsn)*180/pi
+  alter @vihp[acmag] = 0
+  alter @vihn[acmag] = 0
+  alter @visp[acmag] = 0
+  alter @visn[acmag] = 0
+  alter @iihp[acmag] = 1
+  alter @iihn[acmag] = 1
+  alter @iisp[acmag] = 1
+  alter @iisn[acmag] = 1
+  ac dec 40 1k 1g
 
-meas ac fhp when mhp=0 fall=1
-meas ac fhn when mhn=0 fall=1
-meas ac fsp when msp=0 fall=1
-meas ac fsn when msn=0 fall=1
-meas ac pmhp find phhp at=fhp
-meas ac pmhn find phhn at=fhn
-meas ac pmsp find phsp at=fsp
-meas ac pmsn find phsn at=fsn
-meas ac ahp1 find ghp at=1e6
-meas ac ahn1 find ghn at=1e6
+  * Loop gain from both injections
+  let tihp = i(vihp)/(1 - i(vihp))
+  let tihn = i(vihn)/(1 - i(vihn))
+  let tisp = i(visp)/(1 - i(visp))
+  let tisn = i(visn)/(1 - i(visn))
+  let thp = ({$volt}.tvhp*tihp - 1)/({$volt}.tvhp + tihp + 2)
+  let thn = ({$volt}.tvhn*tihn - 1)/({$volt}.tvhn + tihn + 2)
+  let tsp = ({$volt}.tvsp*tisp - 1)/({$volt}.tvsp + tisp + 2)
+  let tsn = ({$volt}.tvsn*tisn - 1)/({$volt}.tvsn + tisn + 2)
+  let mhp = db(thp)
+  let mhn = db(thn)
+  let msp = db(tsp)
+  let msn = db(tsn)
+  let phhp = cph(thp)*180/pi
+  let phhn = cph(thn)*180/pi
+  let phsp = cph(tsp)*180/pi
+  let phsn = cph(tsn)*180/pi
+  let ghp = {$volt}.ahp
+  let ghn = {$volt}.ahn
 
-let pm_half_deg = 180 + min(pmhp, pmhn)
-let pm_sum_deg = 180 + min(pmsp, pmsn)
-let pm_deg = min(pm_half_deg, pm_sum_deg)
-let gbw_half_mhz = min(ahp1, ahn1)
-let fc_half_mhz = min(fhp, fhn)/1e6
-let fc_sum_mhz = min(fsp, fsn)/1e6
+  meas ac fhp when mhp=0 fall=1
+  meas ac fhn when mhn=0 fall=1
+  meas ac fsp when msp=0 fall=1
+  meas ac fsn when msn=0 fall=1
+  meas ac pmhp find phhp at=fhp
+  meas ac pmhn find phhn at=fhn
+  meas ac pmsp find phsp at=fsp
+  meas ac pmsn find phsn at=fsn
+  meas ac ahp1 find ghp at=1e6
+  meas ac ahn1 find ghn at=1e6
+
+  let pm[4*state] = 180 + pmhp
+  let pm[4*state+1] = 180 + pmhn
+  let pm[4*state+2] = 180 + pmsp
+  let pm[4*state+3] = 180 + pmsn
+  let gbw[2*state] = ahp1
+  let gbw[2*state+1] = ahn1
+  let state = state + 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* Half-wave margins are the first two of each state, summing the last two.
+let pm_deg = vecmin(pm)
+let pm_half_deg = min(min(pm[0], pm[1]), min(pm[4], pm[5]))
+let pm_sum_deg = min(min(pm[2], pm[3]), min(pm[6], pm[7]))
+let gbw_half_mhz = vecmin(gbw)
 echo "pm_deg = $&pm_deg"
 echo "pm_half_deg = $&pm_half_deg"
 echo "pm_sum_deg = $&pm_sum_deg"
 echo "gbw_half_mhz = $&gbw_half_mhz"
-echo "fc_half_mhz = $&fc_half_mhz"
-echo "fc_sum_mhz = $&fc_sum_mhz"
 .endc
 .end

@@ -1,106 +1,157 @@
 * ==============================================================================
-* refhold.sp    Reference hold, pedestal, MSB settling and droop
+* refhold.sp    Reference hold offset, MSB settling and droop
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/bias.spice
 .include ../cells/refhold.spice
+.include ../cells/sar_dac.spice
 
-.param t_park  = 10u
-.param t_track = 12u
-.param t_hold  = 112u
-.param t_msb   = {t_hold + 1.25u}
-.param t_end   = {t_msb + 50u}
+.param level   = 0.95
+.param t_hold  = 2u
+.param t_free  = {t_hold + 0.625u}
+.param t_samp  = {t_hold + 1.25u}
+.param t_top   = {t_hold + 3.75u}
+.param t_send  = {t_top + 0.625u}
+.param t_cm    = {t_top + 1.25u}
+.param t_msb   = {t_top + 3.75u}
+.param t_final = {t_msb + 5u}
+.param t_end   = {t_final + 20u}
 
 * ------------------------------------------------------------------------------
-* Supply, VCM and bias
+* Supplies, VCM and bias
 * ------------------------------------------------------------------------------
 vdda   vdda   0      {vdd}
 vsup   vdda   vddref 0
+vddd   vddd   0      {vdd}
 vcm    vcmsrc 0      0.9
 rcm    vcmsrc vcm    100
+vlo    losrc  0      0
+rlo    losrc  lo     50
+vhi    hisrc  0      {vdd}
+rhi    hisrc  hi     50
 
-vpd    pdsrc  0      pwl(0 {vdd} 1u {vdd} 1.002u 0)
-rpd    pdsrc  pd     50
-vpdb   pdbsrc 0      pwl(0 0 1u 0 1.002u {vdd})
-rpdb   pdbsrc pdb    50
-
-xbias  vdda 0 pd pdb cv det ib bias_cmp bias
-xlbiasc bias_cmp bias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias  vdda 0 lo hi cv det ib bias_cmp bias
+xlcmp  bias_cmp bias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlcv   cv   cv   0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xldet  det  det  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
-* Park, track and hold
+* Track and hold drivers
 * ------------------------------------------------------------------------------
-vpark  parksrc  0 pwl(0 {vdd} {t_park} {vdd} {t_park+2n} 0)
-rpark  parksrc  park  50
-vparkb parkbsrc 0 pwl(0 0 {t_park} 0 {t_park+2n} {vdd})
-rparkb parkbsrc parkb 50
-
-vtrk   trksrc   0 pwl(0 0 {t_track} 0 {t_track+2n} {vdd} {t_hold} {vdd} {t_hold+2n} 0)
-rtrk   trksrc   trk   50
-vtrkb  trkbsrc  0 pwl(0 {vdd} {t_track} {vdd} {t_track+2n} 0 {t_hold} 0 {t_hold+2n} {vdd})
-rtrkb  trkbsrc  trkb  50
-
-* Detector: 1.2 V through its last filter resistor, then the C1-phase level
-vsrc   src 0 pwl(0 1.2 {t_msb} 1.2 {t_msb+1u} 1.05)
-rdet   src vdet 1meg
-cdet   vdet 0   50f
-
-xdut   vddref 0 ib pd pdb park parkb vcm vdet trk trkb vref refhold
+* Kit cells as at the top level: two inverters for TRK, and FLIP from the
+* delay cell on TRK's inverse, so FLIP changes after TRK.
+vtrk   trksrc 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold+2n} 0)
+rtrk   trksrc trk 50
+xdtrb  trk    0 0 vddd vddd trk_b  sky130_fd_sc_hd__inv_1
+xdtrt  trk_b  0 0 vddd vddd trk_t  sky130_fd_sc_hd__inv_1
+xdflt  trk_b  0 0 vddd vddd flip_t sky130_fd_sc_hd__dlygate4sd3_1
+xdflb  flip_t 0 0 vddd vddd flip_b sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
-* MSB of the array, bottom plate from VCM to VREF
+* Detector output and hold
 * ------------------------------------------------------------------------------
-* Each side of the bottom-plate switch is a 500 ohm conductance ramped over 2 ns.
-vsel   sel 0 pwl(0 0 {t_msb} 0 {t_msb+2n} 1)
-bsw    bp  0 i = (v(bp) - v(vref))*v(sel)/500 + (v(bp) - v(vcm))*(1 - v(sel))/500
-xmsb   vcm bp sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-cbp    bp   0    100f
-cvref  vref 0    100f
+vsrc   src  0    {level}
+rdet   src  vdet 1meg
+cdet   vdet 0    80f
 
-* Lower gmin so the droop shows the junction leakage of the hold node rather
-* than the 1 pS that ngspice puts across every junction (1.2 pA at 1.2 V).
-.options reltol=1e-5 vntol=1e-7 abstol=1e-15 gmin=1e-15
-.save v(vref) v(vcm) v(src) v(xdut.hold) i(vsup)
+xdut   vddref 0 ib lo hi lo hi vcm vdet trk_t trk_b flip_t flip_b vref refhold
+cwref  vref 0 120f
+
+* ------------------------------------------------------------------------------
+* Array in a shortened frame
+* ------------------------------------------------------------------------------
+* Bottom plates leave VCM, sample VDET with the top plate on VCM, return to VCM
+* with the top plate floating, then the MSB goes to VREF.
+vsamp  sampsrc  0 pwl(0 0 {t_samp} 0 {t_samp+2n} {vdd} {t_send} {vdd} {t_send+2n} 0)
+rsamp  sampsrc  samp  50
+vsampb sampbsrc 0 pwl(0 {vdd} {t_samp} {vdd} {t_samp+2n} 0 {t_send} 0 {t_send+2n} {vdd})
+rsampb sampbsrc sampb 50
+vtops  topssrc  0 pwl(0 {vdd} {t_top} {vdd} {t_top+2n} 0)
+rtops  topssrc  tops  50
+vtopsb topsbsrc 0 pwl(0 0 {t_top} 0 {t_top+2n} {vdd})
+rtopsb topsbsrc topsb 50
+vcmo   cmsrc    0 pwl(0 {vdd} {t_free} {vdd} {t_free+2n} 0 {t_cm} 0 {t_cm+2n} {vdd})
+rcmo   cmsrc    cm    50
+vcmob  cmbsrc   0 pwl(0 0 {t_free} 0 {t_free+2n} {vdd} {t_cm} {vdd} {t_cm+2n} 0)
+rcmob  cmbsrc   cmb   50
+vcm9   cm9src   0 pwl(0 {vdd} {t_free} {vdd} {t_free+2n} 0 {t_cm} 0 {t_cm+2n} {vdd} {t_msb} {vdd} {t_msb+2n} 0)
+rcm9   cm9src   cm9   50
+vcm9b  cm9bsrc  0 pwl(0 0 {t_free} 0 {t_free+2n} {vdd} {t_cm} {vdd} {t_cm+2n} 0 {t_msb} 0 {t_msb+2n} {vdd})
+rcm9b  cm9bsrc  cm9b  50
+vref9  ref9src  0 pwl(0 {vdd} {t_msb} {vdd} {t_msb+2n} 0)
+rref9  ref9src  ref9b 50
+
+xdac   vddref 0 vdet vref vcm top topr samp sampb tops topsb
++      ref9b hi hi hi hi hi hi hi hi hi
++      cm9 cm cm cm cm cm cm cm cm cm
++      cm9b cmb cmb cmb cmb cmb cmb cmb cmb cmb
++      sar_dac
+
+* Lower gmin so that the droop shows the junction leakage of the top plate
+* rather than the 1 pS that ngspice puts across every junction.
+.options vntol=1e-7 abstol=1e-15 gmin=1e-15
+.save v(vref) v(vcm) v(vdet) i(vsup)
 .tran 5n {t_end}
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 .control
-run
-
-* VREF against VCM, which is what the array divides
-let diff = v(vref) - v(vcm)
-
 * Times as in the .param lines
-let t_hold  = 112u
-let t_msb   = t_hold + 1.25u
-let t_end   = t_msb + 50u
-let t_pre   = t_hold - 0.1u
-let t_post  = t_hold + 1.2u
-let t_check = t_msb + 625n
+let t_hold  = 2u
+let t_top   = t_hold + 3.75u
+let t_msb   = t_top + 3.75u
 let t_final = t_msb + 5u
+let t_end   = t_final + 20u
+let t_pre   = t_hold - 10n
+let t_held  = t_msb - 0.1u
+let t_check = t_msb + 625n
+let t_last  = t_end - 10n
 
-meas tran vref_pre   find v(vref) at=t_pre
-meas tran src_pre    find v(src)  at=t_pre
-meas tran diff_pre   find diff    at=t_pre
-meas tran diff_post  find diff    at=t_post
-meas tran diff_check find diff    at=t_check
-meas tran diff_final find diff    at=t_final
-meas tran diff_end   find diff    at=t_end
-meas tran isup       avg  i(vsup) from=t_final to=t_end
+* One instance at both levels, so that both share one mismatch draw
+let error = vector(2)
+let settle = vector(2)
+let droop = vector(2)
+let supply = vector(2)
+let pass = 0
+while pass < 2
+  if pass eq 1
+    alterparam level = 1.28
+    reset
+  end
+  run
+  let diff = v(vref) - v(vcm)
+  let track = v(vdet) - v(vcm)
+  meas tran track_pre  find track at=t_pre
+  meas tran diff_held  find diff  at=t_held
+  meas tran diff_check find diff  at=t_check
+  meas tran diff_final find diff  at=t_final
+  meas tran diff_end   find diff  at=t_last
+  meas tran isup       avg  i(vsup) from=t_final to=t_end
+  let error[pass]  = (diff_held - track_pre)*1e3
+  let settle[pass] = abs(diff_check - diff_final)*1e3
+  let droop[pass]  = (diff_end - diff_final)*1e3*156.25u/(t_last - t_final)
+  let supply[pass] = isup*1e6
+  let pass = pass + 1
+end
 
-let offset_mv   = (vref_pre - src_pre)*1e3
-let pedestal_mv = (diff_post - diff_pre)*1e3
-let settle_mv   = abs(diff_check - diff_final)*1e3
-let supply_ua   = isup*1e6
-
-* Droop is simulated over 45 us and scaled to 150 us
-let droop_mv    = (diff_end - diff_final)*1e3*150u/(t_end - t_final)
-
+* The offset keeps the sign of the worse level. Droop is taken over 20 us and
+* scaled to the 250 clocks from the hold to the last decision.
+let offset_low_mv  = error[0]
+let offset_high_mv = error[1]
+if abs(error[0]) > abs(error[1])
+  let offset_mv = error[0]
+else
+  let offset_mv = error[1]
+end
+let pedestal_mv = abs(offset_mv)
+let settle_mv   = vecmax(settle)
+let droop_mv    = vecmax(abs(droop))
+let supply_ua   = vecmax(supply)
+echo "offset_low_mv = $&offset_low_mv"
+echo "offset_high_mv = $&offset_high_mv"
 echo "offset_mv = $&offset_mv"
 echo "pedestal_mv = $&pedestal_mv"
 echo "settle_mv = $&settle_mv"

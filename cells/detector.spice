@@ -1,26 +1,29 @@
 * ==============================================================================
-* detector.spice    Precision full-wave rectifier and RC^2 low-pass
+* detector.spice    Chopped precision full-wave rectifier and RC^2 low-pass
 * ==============================================================================
 
-.subckt detector VDDA VSS IB PD PDB PARK PARKB VCM VIN VDET
-xcore VDDA VSS IB PD PDB PARK PARKB VCM VIN VDET nhalf nhalf nsum nsum phalf detector_core
+.subckt detector VDDA VSS IB PD PDB PARK PARKB VCM CHOP CHOPB VIN VDET
+xcore VDDA VSS IB PD PDB PARK PARKB VCM CHOP CHOPB VIN VDET nh nh ns ns ph
++ detector_core
 .ends detector
 
-* Core with the inverting gates of both op-amps on their own pins (GH, GS), so
-* a loop-gain testbench can break each loop there without touching the circuit.
-.subckt detector_core VDDA VSS IB PD PDB PARK PARKB VCM VIN VDET NH GH NS GS PH
+* The inverting gates of both op-amps are on their own pins (GH, GS), so a
+* loop-gain testbench can break each loop there without touching the circuit.
+.subckt detector_core VDDA VSS IB PD PDB PARK PARKB VCM CHOP CHOPB VIN VDET
++ NH GH NS GS PH
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* 2 uA reference from the bias cell, 1 uA per unit of w=1 l=2 below
-xmib   IB   IB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 uA from the bias cell, 1 uA per w=4 l=8 unit in every tail and sink
+xmib1  IB   IB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib2  IB   IB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmibpd IB   PD  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
-* Half-wave stage
+* Half-wave stage, gain 0.5
 * ------------------------------------------------------------------------------
-xah   VDDA VSS IB PDB GH VCM PH QH detector_halfwave_amp
+xah   VDDA VSS IB PDB CHOP CHOPB GH VCM PH QH detector_halfwave_amp
 
 * Input and feedback resistors, 200k units
 xr1a  VIN  r1ab VSS sky130_fd_pr__res_high_po w=0.35 l=199
@@ -29,17 +32,22 @@ xr1c  r1bc r1cd VSS sky130_fd_pr__res_high_po w=0.35 l=199
 xr1d  r1cd NH   VSS sky130_fd_pr__res_high_po w=0.35 l=199
 xr2a  NH   r2ab VSS sky130_fd_pr__res_high_po w=0.35 l=199
 xr2b  r2ab HW   VSS sky130_fd_pr__res_high_po w=0.35 l=199
-xcr2  NH   HW   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* Lead across R2 for the diode-to-HW loop
+xc2   NH   HW   sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* Output to NH path that lifts the clamp loop's margin by about 13 degrees.
+* Every fF here adds to the crossover loss, so it is kept small.
+xc3   PH   NH   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* Rectifying diodes, pre-biased by the output stack. The clamp bulk is on VDDA
-* because its body effect lowers the current both diodes carry at the crossover.
-xdcl  NH   NH   PH   VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xdlo  HW   HW   QH   VSS  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Rectifying diodes, pre-biased by the stack in the output stage
+* Clamp: short L for its low threshold, 0.16 V from VDDA at 0.5 uA at ss_cold
+xdcl  NH   NH   PH   VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58
+* Rectifier: carries 1.5 uA at 0.4 V with QH at 0.12 V at ss_cold
+xdre  HW   HW   QH   VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Summing stage, gain 1.5 from VIN and 6 from the half-wave output
 * ------------------------------------------------------------------------------
-xas   VDDA VSS IB PDB GS VCM SUM detector_sum_amp
+xas   VDDA VSS IB PDB CHOP CHOPB GS VCM SUM detector_sum_amp
 
 xraa  VIN  raab VSS sky130_fd_pr__res_high_po w=0.35 l=199
 xrab  raab rabc VSS sky130_fd_pr__res_high_po w=0.35 l=199
@@ -52,11 +60,12 @@ xrfc  rfbc rfcd VSS sky130_fd_pr__res_high_po w=0.35 l=199
 xrfd  rfcd rfde VSS sky130_fd_pr__res_high_po w=0.35 l=199
 xrfe  rfde rfef VSS sky130_fd_pr__res_high_po w=0.35 l=199
 xrff  rfef NS   VSS sky130_fd_pr__res_high_po w=0.35 l=199
-xcrf  SUM  NS   sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xcf   SUM  NS   sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * ------------------------------------------------------------------------------
 * RC^2 low-pass
 * ------------------------------------------------------------------------------
+* 250k and 32 pF, then 1 MOhm into the 8 pF load: slowest pole 12.8 us at tt
 xrl1  SUM  FIL  VSS sky130_fd_pr__res_high_po w=0.35 l=239.2
 xcl1  FIL  VSS  sky130_fd_pr__cap_mim_m3_1 w=126.5 l=126.5
 xrl2  FIL  VDET VSS sky130_fd_pr__res_high_po w=0.35 l=1002
@@ -82,72 +91,155 @@ cwib   IB   VSS 30f
 .ends detector_core
 
 * ==============================================================================
-* Half-wave op-amp with the diode pre-bias stack in its output stage
+* Half-wave op-amp, chopped, with the diode pre-bias stack in its output stage
 * ==============================================================================
-.subckt detector_halfwave_amp VDDA VSS NB PDB INM INP P Q
+.subckt detector_halfwave_amp VDDA VSS NB PDB CHOP CHOPB INM INP P Q
 
-* Input pair and mirror, 2 uA per side
-xm1   d1   INM  tail VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2   x    INP  tail VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3   d1   d1   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4   x    d1   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5   tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Input chopper, CHOP high connects INM to the gate of m1
+* 25 kOhm at ss_cold at 0.9 V, kept small for its injection into NH
+xci1  g1   CHOPB INM  VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xci2  g2   CHOPB INP  VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xci3  g1   CHOP  INP  VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xci4  g2   CHOP  INM  VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Output stage, 4 uA through the stack at the crossover
-* CS at twice the mirror's w/l, so its VSG matches at 4 uA
-xm6a  P    x    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm6b  P    x    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7   Q    NB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Stack P-Q sets the diode pre-bias. RS trims the output offset to zero at tt,
-* with a longer RS moving it positive.
-xms   o    o    P    P    sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrs   o    Q    VSS  sky130_fd_pr__res_high_po w=0.35 l=7
+* Input pair, 4 uA per side, 40 um2 each for 1.2 mV of pair offset
+xm1   da   g1   tail VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2   db   g2   tail VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Miller compensation
-xcc   ccm  x    sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* RZ of about 50 kOhm places the zero below the stack pole
-xrz   P    ccm  VSS sky130_fd_pr__res_high_po w=0.35 l=50
+* Mirror, l=1.5 so that m6 at the same length and density stays fast
+xm3   da   gm   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xm4   db   gm   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* Output chopper, CHOP high makes da the diode side and db the output.
+* Transmission gates, because the mirror node moves from 0.88 V at ss_cold to
+* 1.58 V at ff_hot; 61 kOhm at ss_cold, where only the PMOS conducts.
+xco1n gm   CHOP  da   VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xco1p gm   CHOPB da   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xco2n x    CHOP  db   VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xco2p x    CHOPB db   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xco3n gm   CHOPB db   VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xco3p gm   CHOP  db   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xco4n x    CHOPB da   VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xco4p x    CHOP  da   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Tail, 8 units
+xmt1  tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt2  tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt3  tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt4  tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt5  tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt6  tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt7  tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt8  tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Output stage, 4 uA: m6 is one mirror device at the mirror's current density
+xm6   P    x    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=18 l=1.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xms1  Q    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2  Q    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms3  Q    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms4  Q    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Pre-bias stack from P to Q, one PMOS and one NMOS low-Vt diode carrying the
+* 4 uA of the sink. It sets about 3 nA in the clamp and the rectifier at the
+* crossover at tt. Each device has its body on its own source, so that the
+* clamp (body on VDDA) and the rectifier (body on VSS) sit one body effect
+* above it: the PMOS is drawn in its own n-well tied to P, and the NMOS in
+* its own p-well over a deep n-well on VDDA.
+xsp1  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsp2  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsp3  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsp4  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsp5  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsp6  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsp7  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsp8  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsp9  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsp10 m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsp11 m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsp12 m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsn1  m    m    Q    Q    sky130_fd_pr__nfet_01v8_lvt w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsn2  m    m    Q    Q    sky130_fd_pr__nfet_01v8_lvt w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsn3  m    m    Q    Q    sky130_fd_pr__nfet_01v8_lvt w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Miller compensation, 0.31 pF for 21 MHz at ss_cold, RZ of 95 kOhm
+xcc   cz   x    sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xrz   P    cz   VSS sky130_fd_pr__res_high_po w=0.35 l=95
 
 * Power-down
-xpd1  d1   PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpd2  x    PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd1  gm   PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd2  x    PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Wire loads
+* Wire loads, with the stack's n-well on P and its p-well on Q
+cwg1  g1   VSS 5f
+cwg2  g2   VSS 5f
+cwda  da   VSS 5f
+cwdb  db   VSS 5f
+cwgm  gm   VSS 5f
 cwx   x    VSS 5f
-cwp   P    VSS 10f
-cwq   Q    VSS 10f
+cwp   P    VSS 60f
+cwq   Q    VSS 40f
+cwm   m    VSS 2f
 
 .ends detector_halfwave_amp
 
 * ==============================================================================
-* Summing op-amp
+* Summing op-amp, chopped
 * ==============================================================================
-.subckt detector_sum_amp VDDA VSS NB PDB INM INP OUT
+.subckt detector_sum_amp VDDA VSS NB PDB CHOP CHOPB INM INP OUT
 
-* Input pair and mirror, 1 uA per side
-xm1   d1   INM  tail VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2   x    INP  tail VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm3   d1   d1   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4   x    d1   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5   tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Input chopper, 68 kOhm at ss_cold at 0.9 V against a 2 MHz loop
+xci1  g1   CHOPB INM  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xci2  g2   CHOPB INP  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xci3  g1   CHOP  INP  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xci4  g2   CHOP  INM  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Output stage, 4 uA
-* CS at four times the mirror's w/l, so its VSG matches at 4 uA
-xm6a  OUT  x    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm6b  OUT  x    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm6c  OUT  x    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm6d  OUT  x    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7   OUT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8     w=3.8 l=2 ad=1.1 as=1.1 pd=8.18 ps=8.18
+* Input pair, 2 uA per side, l=6 for the first-stage gain
+xm1   da   g1   tail VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2   db   g2   tail VSS  sky130_fd_pr__nfet_01v8_lvt w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Mirror, 100 um2, A1 of at least 156 at every corner
+xm3   da   gm   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=6.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm4   db   gm   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=6.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Output chopper, minimum transmission gates against injection, 79 kOhm at
+* ss_cold at 0.82 V
+xco1n gm   CHOP  da   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xco1p gm   CHOPB da   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xco2n x    CHOP  db   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xco2p x    CHOPB db   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xco3n gm   CHOPB db   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xco3p gm   CHOP  db   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xco4n x    CHOPB da   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xco4p x    CHOP  da   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Tail, 4 units
+xmt1  tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt2  tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt3  tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt4  tail NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Output stage, 4 uA: two mirror devices at the mirror's current density
+xm6a  OUT  x    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=6.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm6b  OUT  x    VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=6.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xms1  OUT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2  OUT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms3  OUT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms4  OUT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Miller compensation
-xcc   ccm  x    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrz   OUT  ccm  VSS sky130_fd_pr__res_high_po w=0.35 l=8.35
+xcc   cz   x    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrz   OUT  cz   VSS sky130_fd_pr__res_high_po w=0.35 l=80
 
 * Power-down
-xpd1  d1   PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpd2  x    PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd1  gm   PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpd2  x    PDB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Wire loads
+cwg1  g1   VSS 5f
+cwg2  g2   VSS 5f
+cwda  da   VSS 5f
+cwdb  db   VSS 5f
+cwgm  gm   VSS 5f
 cwx   x    VSS 5f
 cwo   OUT  VSS 10f
 

@@ -20,14 +20,15 @@ xctrl VDDD VSS CLK RST_N PD cmp pda_n park_n tot c1_n trk samp tops_n cmpclk
 * ------------------------------------------------------------------------------
 xbias  VDDA VSS pd_t pd_b ib_cv ib_det ib_ref ib_cmp bias
 xcv    VDDA VSS ib_cv pd_t pd_b park_t park_b VCM E1 E2 tot_t tot_b c1_t c1_b vcv cv
-xdet   VDDA VSS ib_det pd_t pd_b park_t park_b VCM vcv vdet detector
-xref   VDDA VSS ib_ref pd_t pd_b park_t park_b VCM vdet trk_t trk_b vref refhold
+xdet   VDDA VSS ib_det pd_t pd_b park_t park_b VCM chop_t chop_b vcv vdet detector
+xref   VDDA VSS ib_ref pd_t pd_b park_t park_b VCM vdet trk_t trk_b flip_t flip_b vref
++ refhold
 xdac   VDDA VSS vdet vref VCM top topr samp_t samp_b tops_t tops_b
 + refb9 refb8 refb7 refb6 refb5 refb4 refb3 refb2 refb1 refb0
 + cm9_t cm8_t cm7_t cm6_t cm5_t cm4_t cm3_t cm2_t cm1_t cm0_t
 + cm9_b cm8_b cm7_b cm6_b cm5_b cm4_b cm3_b cm2_b cm1_b cm0_b
 + sar_dac
-xcmp   VDDA VSS ib_cmp pd_t cmpclk_t topr top cmp comparator
+xcmp   VDDA VSS ib_cmp pd_t VCM cmpclk_t az1_t az1_b az2_t az2_b topr top cmp comparator
 
 * VCM decoupling against switching spikes of the array
 xcvcm  VCM VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1
@@ -53,6 +54,17 @@ xdtpt  tops_n   VSS VSS VDDD VDDD tops_t   sky130_fd_sc_hd__inv_1
 xdtpb  tops_t   VSS VSS VDDD VDDD tops_b   sky130_fd_sc_hd__inv_1
 xdckb  cmpclk   VSS VSS VDDD VDDD cmpclk_b sky130_fd_sc_hd__inv_1
 xdckt  cmpclk_b VSS VSS VDDD VDDD cmpclk_t sky130_fd_sc_hd__inv_2
+xdchb  chop     VSS VSS VDDD VDDD chop_b   sky130_fd_sc_hd__inv_2
+xdcht  chop_b   VSS VSS VDDD VDDD chop_t   sky130_fd_sc_hd__inv_2
+xda1b  az1      VSS VSS VDDD VDDD az1_b    sky130_fd_sc_hd__inv_1
+xda1t  az1_b    VSS VSS VDDD VDDD az1_t    sky130_fd_sc_hd__inv_1
+xda2b  az2      VSS VSS VDDD VDDD az2_b    sky130_fd_sc_hd__inv_1
+xda2t  az2_b    VSS VSS VDDD VDDD az2_t    sky130_fd_sc_hd__inv_1
+
+* The hold's bottom plate follows TRK through a delay gate, so it leaves VDET
+* about 1 ns after the unity-gain switch has opened.
+xdfld  trk_b    VSS VSS VDDD VDDD flip_t   sky130_fd_sc_hd__dlygate4sd3_1
+xdflb  flip_t   VSS VSS VDDD VDDD flip_b   sky130_fd_sc_hd__inv_1
 
 * bottom plates, VREF side active low
 xdr9   ref9 VSS VSS VDDD VDDD refb9 sky130_fd_sc_hd__inv_2

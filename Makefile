@@ -8,7 +8,7 @@ CONFIG  := signoff/orodic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 X      ?= 0.5
 
-.PHONY: all setup rtl layout unit signoff test chain clean
+.PHONY: all setup rtl layout unit signoff test chain crossings clean
 
 all: setup rtl layout
 
@@ -52,6 +52,17 @@ test: unit signoff
 # One conversion at tt, x = 0.5 unless X is given
 chain: all
 	signoff sim $(CONFIG) chain --corner tt --at x=$(X) --samples 0
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+# The table is written whatever the verdict, and a run that leaves no table
+# fails the target.
+crossings: all
+	signoff run crossings/crossings.toml > build/crossings.log 2>&1; \
+	    verdict=$$(tail -n 1 build/crossings.log); \
+	    $(PYTHON) crossings/record.py "$$verdict"
+	tail -n 1 build/crossings.log
 
 clean:
 	rm -rf build

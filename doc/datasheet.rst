@@ -76,47 +76,57 @@ PD     Bias off, switches open, vg, vcv, filter and C_H parked at VCM
 ====== ==================================================================
 
 The first code arrives 506 clocks (316.3 us) after count 0, and codes then
-repeat every 320 us.
+repeat every 320 us. Section 5.5 gives the events that offset cancellation
+adds to the frame (chopping, the flip of the hold and the comparator's
+storage).
 
 4 Characteristics
 -----------------
 
 The following table gives the transfer error, the code less 1024·C1/(C1+C2)
 with C1 = 3 pF/(1+x) and C2 = 3 pF/(1-x), for the first code after power-down
-release.
+release. Each figure comes from one ``chain`` run of ``signoff sim`` of
+2026-12-23, with every block from its schematic except the C/V converter,
+which is simulated from its extracted layout.
 
 ========= =========== =========== ===========
 Corner    x = -0.5    x = 0       x = +0.5
 ========= =========== =========== ===========
-tt        0 LSB       -1 LSB      -1 LSB
-ss_cold   -1 LSB      -2 LSB      -3 LSB
-ff_hot    0 LSB       +2 LSB      +4 LSB
+tt        0 LSB       0 LSB       0 LSB
+ss_cold   +1 LSB      +1 LSB      +1 LSB
+ff_hot    -1 LSB      -1 LSB      0 LSB
 ========= =========== =========== ===========
 
 Released at 8.8 us instead of 9 us, early in the permitted clock period, the
-macro gives the same code at tt, x = +0.5 (``chain_early``, -1 LSB).
+macro gives the same code, 256 (0 LSB), at tt, x = +0.5 (``chain_early``).
 
-The following table gives the other rows of the specification.
+Over ten fixed mismatch seeds at tt, the transfer error has a sigma of
+1.42 LSB at x = +0.5 (errors from -1 to +3 LSB) and 0.42 LSB at x = -0.5
+(0 to +1 LSB), from the same kind of runs.
 
-==================================== ========== ============ ===========
-Row                                  Limit      Figure       Where
-==================================== ========== ============ ===========
-Wake-up to the first code in limit   500 us     317.3 us     every corner
-Active supply current, VDDA and VDDD 120 uA     68.7 uA      tt
-Power-down current, VDDA and VCM     100 nA     70.3 nA      ff_hot
-C/V loop phase margin                55 deg     61.0 deg     ff_hot
-C/V op-amp gain-bandwidth            9 MHz      10.7 MHz     tt
-Rectifier loop phase margins         45 deg     57.0 deg     ff_hot
-Reference buffer phase margin        55 deg     62.7 deg     ff_hot
-Bias start-up                        20 us      10.8 us      ss_cold
-Mismatch sigma at x = +0.5 (stretch) 2 LSB      134 LSB      tt
-==================================== ========== ============ ===========
+The following table gives the other rows of the specification and of the
+blocks, with the run that gave each figure.
 
-The mismatch figure is unmet by far. The block bench ``detector`` with four
-mismatch samples at tt gives an offset at VDET from -158 to +31 mV, because
-the pre-bias of the rectifier's MOS diodes depends on the matching of the
-diodes and the bias stack. The detector must be reworked before the mismatch
-row can be approached.
+==================================== ========== ============ ============= ==========================
+Row                                  Limit      Figure       Where         Run
+==================================== ========== ============ ============= ==========================
+Wake-up to the first code in limit   500 us     317.3 us     every corner  chain
+Active supply current, VDDA and VDDD 120 uA     75.4 uA      tt            chain
+Power-down current, VDDA and VCM     100 nA     21.9 nA      ff_hot        powerdown, schematic
+C/V loop phase margin                55 deg     62.3 deg     ff_hot        cv_loop, extracted
+C/V op-amp gain-bandwidth            9 MHz      9.64 MHz     tt            cv_loop, extracted
+Rectifier loop phase margins         45 deg     47.9 deg     ff_hot        detector_loop, schematic
+Buffer phase margin, track           55 deg     80.3 deg     ss_cold       buffer_loop, schematic
+Buffer phase margin, hold            55 deg     72.9 deg     ss_cold       buffer_loop, schematic
+Bias start-up                        20 us      10.8 us      ss_cold       bias_start, schematic
+Detector offset at VDET              ±0.3 mV    +0.445 mV    ss_cold       detector, schematic
+Hold pedestal                        0.1 mV     0.041 mV     crossings     refhold, schematic
+Comparator decision at 0.1 LSB       100 ns     2.1 ns       crossings     comparator, schematic
+==================================== ========== ============ ============= ==========================
+
+The detector's offset misses its ±0.3 mV at ss_cold (+0.445 mV, about
+0.9 LSB at x = +0.5) and at the crossings of the ranges (section 8). The
+chain at ss_cold still reads within 1 LSB.
 
 5 Offset cancellation
 ---------------------
@@ -299,24 +309,23 @@ stretch row, and the detector's parts leave 0.2 mV of its 0.5 mV as margin.
 6 Blocks
 --------
 
-The following table gives each block's main figures at tt from its own bench,
-and its supply current.
+The following table gives each block's main figures at tt from its own bench
+(schematic, except cv, which is extracted), and its supply current.
 
-=========== ================================================================ ========
-Block       Figures at tt                                                     Current
-=========== ================================================================ ========
-bias        2.02 uA per output, 1.53 uA at ss_cold, start-up 8.6 us           11.9 uA
-cv          GBW 10.7 MHz, DC gain 72 dB, Rf 3.3 MOhm, Cf 10 pF, s_tot 121 Ohm 32.5 uA
-detector    offset at VDET -0.04 mV, half-wave GBW 21.9 MHz, ripple 0.89 %   14.7 uA
-refhold     buffer offset -0.011 mV, pedestal 0.006 mV, settling 0.011 mV     12.3 uA
-sar_dac     1024 units of 7.84 fF, replica top plate, half-unit rounding      0
-comparator  preamplifier and StrongARM, 0.1 LSB decided in 0.6 ns              2 uA
-=========== ================================================================ ========
+=========== ================================================================= ========
+Block       Figures at tt                                                      Current
+=========== ================================================================= ========
+bias        2.02 uA per output, 1.53 uA at ss_cold, start-up 8.6 us            11.9 uA
+cv          GBW 9.64 MHz, phase margin 66.3 deg, Rf 3.3 MOhm, Cf 10 pF         32.5 uA
+detector    chopped, offset at VDET -0.08 mV, sigma 0.418 mV, ripple 0.97 %    20.1 uA
+refhold     flip-around hold, offset sigma 0.0044 mV, pedestal at most 0.041   12.2 uA
+sar_dac     1024 units of 7.84 fF, each its own instance, replica top plate    0
+comparator  two stages with offset storage, gain 93 to 110, sigma 0.088 mV     6.2 uA
+=========== ================================================================= ========
 
 The block currents include the current that each draws from the bias, and the
-bias figure includes its outputs. At
-ss_cold the C/V op-amp's DC gain is 69 dB, against the 70 dB of the block
-table in ORODIC architecture, section 4.
+bias figure includes its outputs. The offsets' sigmas come from 30 fixed
+mismatch seeds.
 
 7 Waveforms
 -----------
@@ -332,7 +341,12 @@ the chain bench (schematic) of the sign-off run. It is made by
 8 Open items
 ------------
 
-The model, the logic bench and reset test, the controller's flow, the C/V
-layout, three of the four planted faults and the runs at the crossings of the
-ranges are not built yet. They stand in ``signoff/pending`` with their
-reasons.
+The detector's systematic offset is open. It reads +0.445 mV at ss_cold and,
+at the crossings of the ranges, +2.84 mV at ff, 1.62 V and 85 C, +0.94 mV at
+ss with passives low and -0.40 mV at ff with passives high (doc/crossings.md,
+schematic). Its half-wave loop has 35.5 degrees of phase margin at ss with
+passives low. The chopped residue also exceeds the 0.03 mV of section 5.1, so
+the detector is to move to per-frame auto-zero, which needs its own review
+first. The model, the logic bench and reset test, the controller's flow and
+two of the planted faults are not built yet. Everything open stands in
+``signoff/pending`` with its reason.

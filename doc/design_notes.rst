@@ -113,6 +113,74 @@ that each note names.
     VDET is -0.04 mV at tt but -1.07 mV at ss_cold and +2.51 mV at ff_hot
     (``detector`` bench), against 0.3 mV. It stays open.
 
+3.8 Chopped half-wave stage oscillated with a 40 um2 pair
+    The input pair sized to the offset budget loaded the first stage and the
+    chopped half-wave loop oscillated. The mirror is l = 1.5, m6 sits at the
+    same length and density, and the nulling resistor is 95 kOhm: 51.6 to
+    52.6 degrees at the three corners in ``detector_loop``.
+
+3.9 Diode pre-bias current of 0.5 to 0.8 uA
+    A stack of devices equal to the diodes pre-biased both at 0.5 to 0.8 uA,
+    all of which ran through R2. The stack now has each body on its own
+    source, so that the diodes sit one body effect above it: about 3 nA at
+    tt.
+
+3.10 Clamp length
+    The clamp's threshold sets how far the half-wave output must slew at a
+    crossover; the clamp is l = 0.5 for its low threshold.
+
+3.11 Lead capacitor from P to NH
+    Each fF from the output to NH adds to the crossover loss, so the lead is
+    kept at 3 x 3 um, which still lifts the clamp loop's margin by about 13
+    degrees.
+
+3.12 Chopper spikes rectified
+    The input chopper's charge injection into NH is rectified by the diodes
+    and reads as offset. The chopper switches are small: w = 1 in the
+    half-wave stage and w = 0.42 in the summing stage.
+
+3.13 RC on the VCM inputs
+    An RC filter on the op-amps' VCM inputs, tried against the chopper
+    spikes, did not help and was removed.
+
+3.14 Two output devices in the half-wave stage
+    Doubling m6 put the output device off the mirror's current density and
+    gave a systematic offset; m6 is one mirror device.
+
+3.15 Summing op-amp headroom
+    The summing stage's mirror left its pair too little drain voltage at
+    ss_cold. The mirror is 16/6.25 and A1 is at least 156 at every corner.
+
+3.16 Residual offset at the corners and the crossings (attempt 1)
+    The chopped detector reads -0.08 mV at tt, +0.45 mV at ss_cold and
+    +0.26 mV at ff_hot, and +2.84 mV at ff, 1.62 V and 85 C (``detector``
+    bench, schematic), against +-0.3 mV. The op-amps' offsets are chopped out
+    (sigma 0.42 mV over 30 seeds), but the pre-bias stack relies on body
+    effect: its crossover current, 3.6 to 17 nA, does not follow supply and
+    temperature, and it flows through R2. It stays open as the row
+    detector_offset.
+
+3.17 Stack n-well on a resistor-biased node (attempt 2, not adopted)
+    With the stack's n-well on P and the clamp's on VDDA, the body-effect gap
+    between them grows with supply, so every 1.62 V corner ran a high
+    crossover current (17 nA against a null near 9 nA at ff, 1.62 V and
+    85 C). The stack's PMOS were moved into an n-well held a fixed drop below
+    VDDA (1 uA through 500 kOhm), with seven NMOS units. The offset then read
+    -0.10, -0.12 and +0.27 mV at tt, ss_cold and ff_hot and +0.28, +0.28 and
+    -0.25 mV at the three crossings, but the larger wells on the output cut
+    the half-wave loop's phase margin to 42.3 degrees at ff_hot, 40.9 at ff,
+    1.62 V and 85 C and 31.2 at ss with passives low, and the detector drew
+    27.6 uA at ff_hot (``detector`` and ``detector_loop``, schematic). A
+    larger lead capacitor restored 49.5 degrees everywhere but moved the
+    offset to -0.60 mV at tt and -1.25 mV at ss_cold. The offset window is
+    narrow: above the null the off diode's leak through R2 raises the offset
+    by about 4.5 mV per e-fold of crossover current, so the pre-bias must
+    track to a few percent at the hot corners. The crossover also follows
+    the bias current across the resistor corners while the null barely
+    does. A locked phase-margin row at ff_hot outweighed the offset row, so
+    the body-effect stack of 3.16 is kept; with three corners and two
+    mismatch sets of the chain verified on it, detector_offset stays open.
+
 4 Reference hold
 ----------------
 
@@ -130,6 +198,27 @@ that each note names.
     ngspice's default gmin of 1 pS across every junction gave about 3.5 pA on
     the hold node, even at -40 C. The ``refhold`` bench sets gmin to 1e-15 so
     that the droop shows junction leakage.
+
+4.4 Droop through the unity-gain switch
+    A single low-Vt pair from VREF to the top plate leaked through its PMOS
+    at 1.62 V and 85 C, because VREF is up to 0.45 V above the plate in hold.
+    The switch is a T now, whose middle node is clamped to VCM in hold.
+
+4.5 Pedestal that followed the signal
+    With the inner pair opening while its ends were apart, its charge
+    depended on VDET. The inner pair now opens on TRK with both ends at VCM,
+    half-size dummies take most of its charge back, and the outer pair
+    changes on FLIP, a gate delay later: 0.041 mV at most.
+
+4.6 Loop gain of 48 dB at ss_cold
+    The standard-Vt mirror at l = 2 left the pair 0.07 V of drain voltage at
+    ss_cold. At l = 1 in weak inversion it leaves 0.15 V, and the loop gain
+    is 78 dB.
+
+4.7 VDET sag through low-Vt PMOS
+    The bottom-plate switches' off low-Vt PMOS, with the gate only 0.3 V
+    above the plate at 1.62 V, leaked 0.1 nA at 85 C into the detector's
+    1 MOhm. They are standard-Vt now.
 
 5 SAR array and comparator
 --------------------------
@@ -165,6 +254,31 @@ that each note names.
     standard-Vt PMOS leak at 85 C. They are high-Vt now, and the StrongARM's
     tail is 4/0.5 instead of 2/0.15. The macro then draws 37 nA from VDDA and
     returns 33 nA into VCM, and the row reads 70 nA.
+
+5.6 Stored offset moved by CMOS storage switches
+    The output-offset storage first used transmission gates. The far plates
+    swing 0.55 V either way of VCM while a stage is overdriven, and the
+    low-Vt PMOS, its gate 0.15 V above the plate at 1.62 V, leaked enough at
+    85 C to move the stored offset by tens of mV. The switches are NMOS only,
+    with dummies on AZ1B.
+
+5.7 Buffer loop bench without an operating point
+    At ss with low passives the four copies of the buffer loop in
+    ``buffer_loop`` together reached no operating point, although each alone
+    did. The bench sets starting guesses on the top plates and outputs.
+
+5.8 Comparator offset bench run time
+    With the detector's 1 MOhm the array needs about 100 us to settle from
+    VCM, and a search of the whole frame per step was too slow for 30 seeds.
+    ``comparator_offset`` drives VDET through 10 kOhm and cuts the storage
+    from 204 to 8 clocks, after checking on one run that the whole 204 clocks
+    give the same threshold; everything from the release on keeps the frame's
+    counts.
+
+5.9 Array switches leak into VDET at ff, 1.62 V and 85 C
+    The array's low-Vt PMOS sample and reference switches leak 0.46 nA into
+    VDET there, a sag of 0.46 mV through the detector's 1 MOhm. It is open,
+    and listed with the crossings.
 
 6 Mismatch
 ----------

@@ -193,14 +193,19 @@ their status are below.
      - Detector offset sigma of at most 0.5 mV at VDET, set by op-amp input
        offsets alone and chopped at CLK/2 (section 5 of this record).
      - detector_offset (30 seeds), mismatch_spread
-     - DETECTOR_STATUS
+     - Chopped at CLK/2. Offset sigma 0.418 mV over 30 seeds at tt
+       (``detector``, schematic), and the chain's sigma 1.42 LSB at
+       x = +0.5 and 0.42 LSB at x = -0.5 over 10 seeds (``chain``, tt,
+       schematic with the extracted C/V). The systematic offset at ss_cold
+       stays open (signoff/pending).
    * - D2
      - The detector bench took its offset from two instances, one for each
        input amplitude, so under mismatch the figure mixed two draws.
      - moderate
      - One instance at every amplitude, by alterparam and reset.
      - detector_offset
-     - DETECTOR_BENCH_STATUS
+     - Closed. ``detector`` runs one instance at four amplitudes by
+       alterparam and reset.
    * - D3
      - Buffer offset sigma 2.1 to 3.0 mV, which moves the code by 2.0 LSB/mV
        at x = -0.5, where no mismatch row looked.
@@ -208,7 +213,8 @@ their status are below.
      - Flip-around hold, which cancels the buffer's offset and keeps its
        inputs at VCM.
      - refhold_offset (30 seeds), mismatch_spread_low
-     - REFHOLD_STATUS
+     - Closed. Offset sigma 0.0044 mV at VREF over 30 seeds
+       (``refhold``, tt, schematic).
    * - D4
      - The comparator's offset was not measured. By the kit's coefficients it
        is several mV, divided by a preamplifier gain of about 4.
@@ -216,7 +222,9 @@ their status are below.
      - Offset stored while the array samples, with about 100 of gain ahead of
        the latch, measured with the array in its sequence.
      - comparator_offset (30 seeds)
-     - COMPARATOR_STATUS
+     - Closed. Two stages with output offset storage and a gain of 93
+       to 110 ahead of the latch. Offset sigma 0.088 mV over 30 seeds
+       (``comparator_offset``, tt, schematic).
    * - D5
      - The array's groups were written with m=, and copies made with m share
        one draw that is not scaled down, so the run's sigma was not the
@@ -224,14 +232,17 @@ their status are below.
      - serious
      - Every unit its own instance, array and replica.
      - mismatch_spread
-     - ARRAY_STATUS
+     - Closed. ``cells/make_sar_dac.py`` writes every unit of the array
+       and of the replica as its own instance.
    * - D6
      - Systematic drift over corners, +4 LSB at ff_hot and -3 LSB at ss_cold
        at x = +0.5, from the detector's crossover.
      - moderate
      - Every corner within 3 LSB on the schematic before extraction.
      - transfer_error
-     - D6_STATUS
+     - Closed on the schematic with the extracted C/V. Every corner
+       reads within 1 LSB at x = -0.5, 0 and +0.5 (``chain``, single
+       runs of 2026-12-23).
    * - D7
      - The chain's operating point converged only through ngspice's transient
        fallback at ss_cold.
@@ -263,7 +274,8 @@ found and fixed in the plan before this work began.
        20 mV sigma divided by 4, about 14 LSB.
      - At least 80 of gain ahead of the latch with its offset stored, measured
        with the array in its sequence.
-     - P1_STATUS
+     - Met. Gain of 93 to 110 ahead of the latch, stored from count
+       259 while the array samples, 0.088 mV sigma.
    * - P2
      - Chopping at the probe rate leaves 1/27 of the offset after the RC², a
        closed-loop hold around a separate amplifier raises the sampled ripple
@@ -275,12 +287,15 @@ found and fixed in the plan before this work began.
      - The crossings run were not the specification's, so ff at 1.62 V and
        85 C never ran.
      - The specification's crossings, from a configuration outside signoff/.
-     - P3_STATUS
+     - ``make crossings`` runs the block benches at the specification's
+       crossings from crossings/crossings.toml and writes doc/crossings.md,
+       failures included.
    * - P4
      - A binding offset row at its budget over 10 seeds reads above it with
        probability 0.44.
      - Block offset rows take 30 fixed seeds.
-     - P4_STATUS
+     - Done. detector_offset_spread, hold_offset_spread and
+       comparator_offset_spread take 30 fixed seeds.
    * - P5
      - The plan's sequence predated the controller, so a model built from it
        would switch the sensor off the zero crossing.
@@ -319,7 +334,9 @@ before the circuits were designed, and no requirement was eased.
        raised to 6 so that G stays 1.5, and its output nodes at least 0.15 V
        inside the rails at ss_cold.
      - detector at ss_cold, chain at ss_cold
-     - O1_STATUS
+     - Gain 0.5 and weight 6 are built. Q of the half-wave stage comes
+       within 0.12 V of VSS at ss_cold, closer than the 0.15 V asked. The
+       chain at ss_cold still reads within 1 LSB at all three test points.
    * - O2
      - The chopper does not modulate the second stage's gate voltage against
        the mirror's, which reaches the input divided by the first-stage gain.
@@ -332,7 +349,10 @@ before the circuits were designed, and no requirement was eased.
        0.03 mV input-referred the detector moves to auto-zero with a new
        review.
      - detector_offset at every corner and over 30 seeds
-     - O2_STATUS
+     - Open. The summing stage's first-stage gain is at least 156, but
+       the half-wave stage's is 58 to 74, and the residual exceeds 0.03 mV
+       input-referred at ss_cold and ff_hot. By this fix the detector moves
+       to auto-zero with a new review, which stands in signoff/pending.
    * - O3
      - Both crossings fall in the same chop state, so a raw op-amp offset
        shifts them and adds about 1.1 delta squared over Vp at VDET, always
@@ -341,7 +361,9 @@ before the circuits were designed, and no requirement was eased.
      - Raw half-wave offset sigma of at most 1.5 mV by area, and a one-sided
        line in the budget.
      - detector error_p05_lsb over 30 seeds
-     - O3_STATUS
+     - Open. The raw half-wave offset sigma is 2.86 mV, above the
+       1.5 mV asked. The one-sided term is inside the measured offset sigma
+       of 0.418 mV and the chain's 1.42 LSB.
    * - O4
      - The pre-bias stack and the diodes draw their thresholds independently,
        so the stack does not follow mismatch. With minimum devices the spread
@@ -351,7 +373,9 @@ before the circuits were designed, and no requirement was eased.
        ratio clear of conduction of both diodes at 3 sigma, and a line in the
        budget.
      - detector_offset over 30 seeds
-     - O4_STATUS
+     - Partly met. Stack and diodes are 20 um wide or more, but the
+       stack's body-effect pre-bias does not follow supply and temperature
+       (design notes, 3.16); detector_offset stays open at ss_cold.
    * - O5
      - The crossing residues depend on amplitude, so one offset at VDET does
        not describe the detector's code error.
@@ -359,7 +383,8 @@ before the circuits were designed, and no requirement was eased.
      - The detector bench also prints its code error at the amplitude pairs
        of the three test points.
      - detector error_*_lsb
-     - O5_STATUS
+     - Closed. ``detector`` prints error_p05_lsb, error_0_lsb and
+       error_m05_lsb.
    * - O6
      - Comparator storage ending at 479 holds the top-plate switch's drop of a
        ripple current 45 degrees away from the sample at 480: 0.48 LSB at

@@ -23,33 +23,38 @@ the shared C/V converter and detector cancel in the code. The macro runs from
 
 ## Results
 
-The figures below come from `signoff run signoff/orodic.toml` on the
-schematic (no block is drawn yet), with the chain of all analog blocks as
-transistors and the controller's RTL in Icarus through d_cosim. The datasheet
-(doc/datasheet.rst) gives every figure with its corner.
+The figures below come from single runs of `signoff sim` of 2026-12-23 on
+the schematic of every block except the C/V converter, which is simulated
+from its extracted layout, with the controller's RTL in Icarus through
+d_cosim. The C/V converter's own figures come from `signoff run
+signoff/cv.toml` on its extracted layout. The datasheet (doc/datasheet.rst)
+gives every figure with its corner.
 
 The table gives the worst figure of each row over the corners that the row
 covers (tt, ss_cold and ff_hot, and x = -0.5, 0 and +0.5 where the row has
-them), from the run of 2026-12-23.
+them).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Transfer error at tt | ±3 LSB | -1 LSB | tt, x = 0 and +0.5 | chain, schematic |
-| Transfer error, every corner | ±8 LSB | +4 LSB | ff_hot, x = +0.5 | chain, schematic (C/V not drawn yet) |
-| Transfer error, PD released early in its window | ±3 LSB | -1 LSB | tt, x = +0.5 | chain_early, schematic |
-| Wake-up to the first code within the limit | 500 us | 317.3 us | every corner | chain, schematic |
-| Active supply current at tt | 120 uA | 68.7 uA | tt, x = -0.5 | chain, schematic |
-| Power-down current, VDDA and VCM | 100 nA | 70.3 nA | ff_hot | powerdown, schematic |
-| C/V loop phase margin, both phases | 55 deg | 61.0 deg | ff_hot | cv_loop, schematic |
-| C/V op-amp gain-bandwidth at tt | 9 MHz | 10.7 MHz | tt | cv_loop, schematic |
-| Rectifier loop phase margins | 45 deg | 57.0 deg | ff_hot | detector_loop, schematic |
-| Reference buffer phase margin | 55 deg | 62.7 deg | ff_hot | buffer_loop, schematic |
+| Transfer error at tt | ±3 LSB | 0 LSB | tt, every x | chain, schematic with extracted C/V |
+| Transfer error, every corner | ±8 LSB | ±1 LSB | ss_cold and ff_hot | chain, schematic with extracted C/V |
+| Transfer error, PD released early in its window | ±3 LSB | 0 LSB | tt, x = +0.5 | chain_early, schematic with extracted C/V |
+| Wake-up to the first code within the limit | 500 us | 317.3 us | every corner | chain |
+| Active supply current at tt | 120 uA | 75.4 uA | tt | chain |
+| Power-down current, VDDA and VCM | 100 nA | 21.9 nA | ff_hot | powerdown, schematic |
+| C/V loop phase margin, both phases | 55 deg | 62.3 deg | ff_hot | cv_loop, extracted |
+| C/V op-amp gain-bandwidth at tt | 9 MHz | 9.64 MHz | tt | cv_loop, extracted |
+| Rectifier loop phase margins | 45 deg | 47.9 deg | ff_hot | detector_loop, schematic |
+| Reference buffer phase margin, track and hold | 55 deg | 72.9 deg | ss_cold | buffer_loop, schematic |
 | Bias start-up | 20 us | 10.8 us | ss_cold | bias_start, schematic |
-| Mismatch sigma at x = +0.5 (stretch) | 2 LSB | 134 LSB, unmet | tt, 10 samples | chain, schematic |
+| Mismatch sigma at x = +0.5 (stretch) | 2 LSB | 1.42 LSB | tt, 10 samples | chain |
+| Mismatch sigma at x = -0.5 (stretch) | 2 LSB | 0.42 LSB | tt, 10 samples | chain |
+| Detector offset at VDET | ±0.3 mV | +0.445 mV, unmet | ss_cold | detector, schematic |
 
-The model, the logic bench, the flow and the C/V layout are not built yet,
-and their rows stand in `signoff/pending` with every other open item. One
-chain run takes 1 min 44 s of one thread at tt.
+The detector's offset at ss_cold and at the crossings of the ranges
+(doc/crossings.md) is open, as are the model, the logic bench and the
+controller's flow. Each stands in `signoff/pending` with its reason. One chain
+run takes about 9 min of one thread at tt.
 
 ## Use
 
@@ -73,8 +78,10 @@ All tests, the unit tests of the code reader and the whole sign-off run:
 |---|---|
 | cells/ | One SPICE subcircuit per block, and the top level `orodic.spice` |
 | rtl/ | Controller in SystemVerilog |
+| layout/ | KLayout script that draws the C/V converter into build/gds |
 | benches/ | ngspice testbenches, and the controller's d_cosim wrapper |
 | orodic/ | Python reader of ngspice raw files and the chain's figures |
-| signoff/ | Sign-off configuration, the specification's limits and the pending list |
+| signoff/ | Sign-off configurations, the specification's limits and the pending list |
+| crossings/ | Corners at the crossings of the ranges, and the writer of doc/crossings.md |
 | tests/ | Unit tests, their synthetic inputs and the planted faults |
 | doc/ | Datasheet, design review and design notes |

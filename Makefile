@@ -8,7 +8,7 @@ CONFIG  := signoff/orodic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 X      ?= 0.5
 
-.PHONY: all setup rtl layout unit signoff test chain crossings clean
+.PHONY: all setup rtl layout unit signoff test chain flow crossings records clean
 
 all: setup rtl layout
 
@@ -53,6 +53,10 @@ test: unit signoff
 chain: all
 	signoff sim $(CONFIG) chain --corner tt --at x=$(X) --samples 0
 
+# The controller through the kit's OpenROAD flow, output in build/flow
+flow: setup
+	$(PYTHON) -m orodic.flow
+
 # ------------------------------------------------------------------------------
 # Block benches at the crossings of the ranges, outside CI
 # ------------------------------------------------------------------------------
@@ -63,6 +67,23 @@ crossings: all
 	    verdict=$$(tail -n 1 build/crossings.log); \
 	    $(PYTHON) crossings/record.py "$$verdict"
 	tail -n 1 build/crossings.log
+
+# ------------------------------------------------------------------------------
+# Long records on the model, outside CI
+# ------------------------------------------------------------------------------
+# The model takes the offsets' sigmas of the last sign-off run, whose block
+# benches ran 30 fixed seeds, so make signoff must have run first.
+# doc/records.md is written whatever the verdict, and a run that leaves no
+# figures fails the target.
+SIGNOFF_VALUES := build/signoff/orodic/spec/values.csv
+
+records: all
+	mkdir -p build/records
+	$(PYTHON) records/sigma.py $(SIGNOFF_VALUES) build/records/sigma.json
+	signoff sim records/records.toml records --corner tt --samples 0 \
+	    --out build/records/model > build/records/model.log 2>&1; \
+	    $(PYTHON) records/record.py build/records
+	tail -n 5 build/records/model.log
 
 clean:
 	rm -rf build

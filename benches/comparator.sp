@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../cells/bias.spice
 .include ../cells/comparator.spice
 

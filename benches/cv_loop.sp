@@ -132,6 +132,7 @@ foreach phase 1 2
     let phc = -1179
     meas ac fc when loopmag=1 fall=1
     meas ac phc find loopphase at=fc
+    wrdata loop_{$phase_name}_{$position_name}.txt loopmag loopphase
     let pm = 180 + phc
     if fc = 0
       let pm = -999

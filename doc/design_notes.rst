@@ -326,6 +326,25 @@ that each note names.
     their INP inputs, so INP took eight kicks against one on INN and every
     decision read INN higher. Each instance now has its own network.
 
+8.3 Kit inverter missing from the comparator benches
+    The comparator benches load Q with a kit inverter but never included the
+    standard-cell library, and ran only because the sign-off tool supplies
+    the kit's cells by itself. The model's bench, which runs the same decks
+    with the run's own header, stopped on an unknown subcircuit. Both decks
+    now include the library, as the other decks that use kit cells do.
+
+8.4 Figure names read as simulator errors
+    The model's bench first treated every log line that began with "error" as
+    an ngspice error, so the detector bench's ``error_p05_lsb`` stopped it. It
+    now looks for ngspice's own forms (``Error:`` and an aborted simulation).
+
+8.5 Front-end rules left out of the flow's DRC
+    The stock KLayout deck of the flow checks back-end layers only, so the
+    padding that keeps conb_1 clear of npc.2 went unchecked. The flow script
+    turns the deck's front-end switch on in its run-time copy, and fails when
+    that switch is not found. The check then takes about 4.5 min on the
+    controller and finds nothing.
+
 9 Layout
 --------
 

@@ -1,25 +1,49 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# make_plots.py    Datasheet plots from a chain run
+# make_plots.py    Datasheet plots from the sign-off and records runs
 # ==============================================================================
-"""Writes doc/plots/chain_frame.png from the raw file of one chain run."""
+"""Writes the datasheet's curves into doc/plots from the runs in build/.
 
-import argparse
+    python3 doc/plots/make_plots.py
+
+reads build/signoff/orodic (make signoff), build/signoff/cv (its C/V run),
+build/run_sweep_CORNER (signoff sim ... model_sweep --corner CORNER) and
+build/records (make records). A run that is missing stops the script.
+"""
+
+import csv
+import json
 from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
 
 from orodic import codes  # noqa: E402
 from orodic.raw import read  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+BUILD = HERE.parent.parent / "build"
+SIGNOFF = BUILD / "signoff" / "orodic" / "spec"
+CV = BUILD / "signoff" / "cv" / "spec"
+RECORDS = BUILD / "records" / "model" / "spec" / "records" / "tt"
+CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 
-def frame(raw_path, label, output):
-    plot = read(raw_path)[-1]
+def require(path):
+    if not path.exists():
+        raise SystemExit(f"make_plots: {path} is missing")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Frame of the first conversion
+# ------------------------------------------------------------------------------
+def frame(output):
+    raw = require(SIGNOFF / "chain" / "tt_x_0.5" / "chain.raw")
+    plot = read(raw)[-1]
     time = plot["time"] * 1e6
     release = codes.release_time(plot) * 1e6
     first = codes.conversions(plot)[0]
@@ -30,7 +54,8 @@ def frame(raw_path, label, output):
     axes[0].plot(time, plot["v(xdut.vref)"], lw=1.0, color="tab:red", label="VREF")
     axes[0].set_ylabel("V")
     axes[0].legend(loc="lower right", fontsize=8, ncol=3)
-    axes[0].set_title(f"First conversion after PD release, {label}: code {first.code}", fontsize=9)
+    axes[0].set_title(f"First conversion after PD release, tt, x = +0.5, "
+                      f"schematic with extracted C/V: code {first.code}", fontsize=9)
 
     axes[1].plot(time, plot["v(xdut.ib_cv)"], lw=1.0, color="tab:green", label="C/V bias gate")
     axes[1].plot(time, plot["v(pd)"], lw=0.8, color="0.3", label="PD")
@@ -45,12 +70,120 @@ def frame(raw_path, label, output):
     plt.close(figure)
 
 
+# ------------------------------------------------------------------------------
+# Transfer error against x
+# ------------------------------------------------------------------------------
+def chain_points():
+    """Transfer error of the chain runs, by corner, from the sign-off table."""
+    points = {corner: [] for corner in CORNERS}
+    with open(require(SIGNOFF / "values.csv"), newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] not in ("transfer_error", "transfer_error_typ"):
+                continue
+            corner, _, condition = row["where"].partition(" ")
+            if corner in points and condition.startswith("x="):
+                point = (float(condition[2:]), float(row["value"]))
+                if point not in points[corner]:
+                    points[corner].append(point)
+    return points
+
+
+def transfer(output):
+    figure, axis = plt.subplots(figsize=(7.0, 3.6), dpi=100)
+    points = chain_points()
+    for corner, colour in CORNERS.items():
+        sweep = require(BUILD / f"run_sweep_{corner}" / "spec" / "model_sweep" / corner / "sweep.csv")
+        with open(sweep, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        x = [float(row["x"]) for row in rows]
+        error = [float(row["code"]) - float(row["ideal"]) for row in rows]
+        real = [float(row["code_real"]) - float(row["ideal"]) for row in rows]
+        axis.step(x, error, where="mid", lw=0.8, color=colour, alpha=0.5)
+        axis.plot(x, real, lw=1.2, color=colour, label=f"model, {corner}")
+        if points[corner]:
+            px, py = zip(*sorted(points[corner]))
+            axis.plot(px, py, "o", color=colour, ms=6, mfc="none", label=f"transistors, {corner}")
+    axis.axhline(3, color="0.4", lw=0.6, ls="--")
+    axis.axhline(-3, color="0.4", lw=0.6, ls="--")
+    axis.set_xlabel("x")
+    axis.set_ylabel("transfer error (LSB)")
+    axis.set_ylim(-4, 4)
+    axis.set_title("Model (extracted C/V parameters, 33 points) and chain on transistors; "
+                   "steps are the model's codes", fontsize=9)
+    axis.legend(fontsize=7, ncol=3, loc="lower left")
+    axis.grid(True, lw=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# C/V loop gain
+# ------------------------------------------------------------------------------
+def loop_gain(output):
+    figure, axes = plt.subplots(2, 1, figsize=(7.0, 4.6), sharex=True, dpi=100)
+    styles = {"tot_p05": "-", "c1_p05": "--", "tot_m05": "-.", "c1_m05": ":"}
+    for corner, colour in CORNERS.items():
+        for case, style in styles.items():
+            data = numpy.loadtxt(require(CV / "cv_loop" / corner / f"loop_{case}.txt"))
+            frequency, magnitude, phase = data[:, 0], data[:, 1], data[:, 3]
+            label = f"{corner}, {case.replace('_', ' ').replace('p05', 'x=+0.5').replace('m05', 'x=-0.5')}"
+            axes[0].semilogx(frequency, 20*numpy.log10(magnitude), style, color=colour, lw=0.9, label=label)
+            axes[1].semilogx(frequency, phase, style, color=colour, lw=0.9)
+    axes[0].axhline(0, color="0.4", lw=0.6)
+    axes[0].set_ylabel("loop gain (dB)")
+    axes[0].set_title("C/V loop gain with sensor and parasitics, total and C1 phases, extracted", fontsize=9)
+    axes[0].legend(fontsize=6, ncol=3)
+    axes[1].set_ylabel("phase (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    for axis in axes:
+        axis.grid(True, lw=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch spread
+# ------------------------------------------------------------------------------
+def chain_seeds():
+    """Each seed's transfer error of the chain's mismatch rows, if the report has them."""
+    report = json.loads(require(BUILD / "signoff" / "orodic" / "report.json").read_text())
+    found = {}
+    for check in report.get("checks", []):
+        for item in check.get("items", []):
+            name = str(item.get("name", ""))
+            if name in ("mismatch_spread", "mismatch_spread_low") and "samples" in item:
+                found[name] = [float(value) for value in item["samples"]]
+    return found
+
+
+def mismatch(output):
+    with open(require(RECORDS / "mismatch.csv"), newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    figure, axes = plt.subplots(1, 2, figsize=(7.0, 3.0), sharey=True, dpi=100)
+    for axis, column, title in ((axes[0], "error_+0.5", "x = +0.5"), (axes[1], "error_-0.5", "x = -0.5")):
+        errors = numpy.array([float(row[column]) for row in rows])
+        bins = numpy.arange(errors.min() - 0.5, errors.max() + 1.5)
+        axis.hist(errors, bins=bins, color="tab:blue", alpha=0.7,
+                  label=f"model, {len(errors)} draws, sigma {errors.std():.2f} LSB")
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("transfer error (LSB)")
+        axis.legend(fontsize=7)
+        axis.grid(True, lw=0.3)
+    axes[0].set_ylabel("draws")
+    figure.suptitle("Transfer error under mismatch at tt, model with the block benches' offset sigmas",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("raw", help="chain.raw of one chain run")
-    parser.add_argument("--label", default="tt, x = +0.5, schematic")
-    options = parser.parse_args()
-    frame(options.raw, options.label, HERE / "chain_frame.png")
+    frame(HERE / "chain_frame.png")
+    transfer(HERE / "transfer_error.png")
+    loop_gain(HERE / "cv_loop_gain.png")
+    mismatch(HERE / "mismatch.png")
 
 
 if __name__ == "__main__":

@@ -32,7 +32,9 @@ transistor cut. Figures are from the schematic and name their bench and corner.
        the model's beta.
      - chain error_lsb, model difference_lsb
      - Rf is 3.3 MOhm at tt and RfCf 33 us. At ff_hot Cf is at its low corner
-       and RfCf is 26.8 us. The model is not built yet.
+       and RfCf is 26.8 us. The model carries Rf in its feedback admittance,
+       and its code less the transistors' reads 0 LSB at tt, x = +0.5
+       (signoff sim of bench model, 2026-12-23).
    * - R2
      - The diode crossover reaches VDET with a weight of 3: 0.95 mV at tt,
        -1.9 LSB at x = +0.5.
@@ -82,7 +84,9 @@ transistor cut. Figures are from the schematic and name their bench and corner.
      - serious
      - Absolute counts in a 512-clock frame: hold at 256, release at 480.
      - logic bench assertion, chain error_lsb
-     - Done in the controller. The logic bench is not built yet.
+     - Done in the controller. The logic bench checks release minus hold
+       modulo 16 in every frame, on the RTL and on its netlist, and catches
+       the planted fault that releases the top plate at 481.
    * - R8
      - The resistance of s_tot with the 10 pF on E2 attenuates C2 only in the
        total phase: +0.7 LSB at 10 kOhm.
@@ -301,8 +305,9 @@ found and fixed in the plan before this work began.
        would switch the sensor off the zero crossing.
      - The plan follows the controller, and the model takes its switch events
        from the RTL.
-     - The plan and the datasheet follow the controller. The model is not
-       built yet.
+     - The plan and the datasheet follow the controller. The model runs
+       beside the controller's RTL in Icarus and takes every switch event
+       from it.
 
 5 Review of the offset schemes
 ------------------------------

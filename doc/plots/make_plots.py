@@ -2,17 +2,19 @@
 # ==============================================================================
 # make_plots.py    Datasheet plots from the sign-off and records runs
 # ==============================================================================
-"""Writes the datasheet's curves into doc/plots from the runs in build/.
+"""Writes the datasheet's curves into doc/plots.
 
-    python3 doc/plots/make_plots.py
+    python3 doc/plots/make_plots.py [--signoff build/signoff] [--chain RAW]
+                                    [--records build/records]
 
-reads build/signoff/orodic (make signoff), build/signoff/cv (its C/V run),
-build/run_sweep_CORNER (signoff sim ... model_sweep --corner CORNER) and
-build/records (make records). A run that is missing stops the script.
+reads the sign-off run's folder (make signoff), the raw file of one chain
+run (signoff sim signoff/orodic.toml chain --corner tt --at x=0.5 --out
+build/chain) and the records' folder (make records). A run that is missing
+stops the script.
 """
 
+import argparse
 import csv
-import json
 from pathlib import Path
 
 import matplotlib
@@ -26,9 +28,6 @@ from orodic.raw import read  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BUILD = HERE.parent.parent / "build"
-SIGNOFF = BUILD / "signoff" / "orodic" / "spec"
-CV = BUILD / "signoff" / "cv" / "spec"
-RECORDS = BUILD / "records" / "model" / "spec" / "records" / "tt"
 CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 
@@ -41,9 +40,8 @@ def require(path):
 # ------------------------------------------------------------------------------
 # Frame of the first conversion
 # ------------------------------------------------------------------------------
-def frame(output):
-    raw = require(SIGNOFF / "chain" / "tt_x_0.5" / "chain.raw")
-    plot = read(raw)[-1]
+def frame(raw, output):
+    plot = read(require(raw))[-1]
     time = plot["time"] * 1e6
     release = codes.release_time(plot) * 1e6
     first = codes.conversions(plot)[0]
@@ -73,10 +71,10 @@ def frame(output):
 # ------------------------------------------------------------------------------
 # Transfer error against x
 # ------------------------------------------------------------------------------
-def chain_points():
+def chain_points(signoff):
     """Transfer error of the chain runs, by corner, from the sign-off table."""
     points = {corner: [] for corner in CORNERS}
-    with open(require(SIGNOFF / "values.csv"), newline="") as handle:
+    with open(require(signoff / "values.csv"), newline="") as handle:
         for row in csv.DictReader(handle):
             if row["row"] not in ("transfer_error", "transfer_error_typ"):
                 continue
@@ -88,11 +86,11 @@ def chain_points():
     return points
 
 
-def transfer(output):
+def transfer(signoff, output):
     figure, axis = plt.subplots(figsize=(7.0, 3.6), dpi=100)
-    points = chain_points()
+    points = chain_points(signoff)
     for corner, colour in CORNERS.items():
-        sweep = require(BUILD / f"run_sweep_{corner}" / "spec" / "model_sweep" / corner / "sweep.csv")
+        sweep = require(signoff / "model_sweep" / corner / "sweep.csv")
         with open(sweep, newline="") as handle:
             rows = list(csv.DictReader(handle))
         x = [float(row["x"]) for row in rows]
@@ -120,12 +118,12 @@ def transfer(output):
 # ------------------------------------------------------------------------------
 # C/V loop gain
 # ------------------------------------------------------------------------------
-def loop_gain(output):
+def loop_gain(cv, output):
     figure, axes = plt.subplots(2, 1, figsize=(7.0, 4.6), sharex=True, dpi=100)
     styles = {"tot_p05": "-", "c1_p05": "--", "tot_m05": "-.", "c1_m05": ":"}
     for corner, colour in CORNERS.items():
         for case, style in styles.items():
-            data = numpy.loadtxt(require(CV / "cv_loop" / corner / f"loop_{case}.txt"))
+            data = numpy.loadtxt(require(cv / "cv_loop" / corner / f"loop_{case}.txt"))
             frequency, magnitude, phase = data[:, 0], data[:, 1], data[:, 3]
             label = f"{corner}, {case.replace('_', ' ').replace('p05', 'x=+0.5').replace('m05', 'x=-0.5')}"
             axes[0].semilogx(frequency, 20*numpy.log10(magnitude), style, color=colour, lw=0.9, label=label)
@@ -146,20 +144,8 @@ def loop_gain(output):
 # ------------------------------------------------------------------------------
 # Mismatch spread
 # ------------------------------------------------------------------------------
-def chain_seeds():
-    """Each seed's transfer error of the chain's mismatch rows, if the report has them."""
-    report = json.loads(require(BUILD / "signoff" / "orodic" / "report.json").read_text())
-    found = {}
-    for check in report.get("checks", []):
-        for item in check.get("items", []):
-            name = str(item.get("name", ""))
-            if name in ("mismatch_spread", "mismatch_spread_low") and "samples" in item:
-                found[name] = [float(value) for value in item["samples"]]
-    return found
-
-
-def mismatch(output):
-    with open(require(RECORDS / "mismatch.csv"), newline="") as handle:
+def mismatch(records, output):
+    with open(require(records / "mismatch.csv"), newline="") as handle:
         rows = list(csv.DictReader(handle))
     figure, axes = plt.subplots(1, 2, figsize=(7.0, 3.0), sharey=True, dpi=100)
     for axis, column, title in ((axes[0], "error_+0.5", "x = +0.5"), (axes[1], "error_-0.5", "x = -0.5")):
@@ -180,10 +166,17 @@ def mismatch(output):
 
 
 def main():
-    frame(HERE / "chain_frame.png")
-    transfer(HERE / "transfer_error.png")
-    loop_gain(HERE / "cv_loop_gain.png")
-    mismatch(HERE / "mismatch.png")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--signoff", type=Path, default=BUILD / "signoff")
+    parser.add_argument("--chain", type=Path,
+                        default=BUILD / "chain" / "spec" / "chain" / "tt_x_0.5" / "chain.raw")
+    parser.add_argument("--records", type=Path, default=BUILD / "records")
+    options = parser.parse_args()
+
+    frame(options.chain, HERE / "chain_frame.png")
+    transfer(options.signoff / "orodic" / "spec", HERE / "transfer_error.png")
+    loop_gain(options.signoff / "cv" / "spec", HERE / "cv_loop_gain.png")
+    mismatch(options.records / "model" / "spec" / "records" / "tt", HERE / "mismatch.png")
 
 
 if __name__ == "__main__":

@@ -5,23 +5,14 @@
 
 import datetime
 import json
-import re
 import sys
 from pathlib import Path
 
+from orodic.spice import figures
+
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "records.md"
-FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 PERIODS = 16
-
-
-def figures(path):
-    found = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
 
 
 def main():
@@ -31,7 +22,7 @@ def main():
     logs = sorted((runs / "model" / "spec" / "records").glob("*/command.log"))
     if len(logs) != 1:
         raise SystemExit(f"record: {runs}/model holds {len(logs)} command logs, not one")
-    found = figures(logs[0])
+    found = figures(logs[0].read_text())
     verdict = (runs / "model.log").read_text().strip().splitlines()
     sigma = json.loads((runs / "sigma.json").read_text())
 

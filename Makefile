@@ -69,21 +69,25 @@ crossings: all
 	tail -n 1 build/crossings.log
 
 # ------------------------------------------------------------------------------
-# Long records on the model, outside CI
+# Long records on the model and the chain, outside CI
 # ------------------------------------------------------------------------------
 # The model takes the offsets' sigmas of the last sign-off run, whose block
-# benches ran 30 fixed seeds, so make signoff must have run first.
-# doc/records.md is written whatever the verdict, and a run that leaves no
+# benches ran 30 fixed seeds, so make signoff must have run first. The chain
+# runs ten fixed mismatch seeds at x = -0.5 (row mismatch_spread_low).
+# doc/records.md is written whatever the verdicts, and a run that leaves no
 # figures fails the target.
 SIGNOFF_VALUES := build/signoff/orodic/spec/values.csv
 
 records: all
+	rm -rf build/records
 	mkdir -p build/records
 	$(PYTHON) records/sigma.py $(SIGNOFF_VALUES) build/records/sigma.json
 	signoff sim records/records.toml records --corner tt --samples 0 \
 	    --out build/records/model > build/records/model.log 2>&1; \
+	signoff sim records/records.toml chain --corner tt --at x=-0.5 --samples 10 \
+	    --out build/records/chain > build/records/chain.log 2>&1; \
 	    $(PYTHON) records/record.py build/records
-	tail -n 5 build/records/model.log
+	tail -n 3 build/records/model.log build/records/chain.log
 
 clean:
 	rm -rf build

@@ -20,6 +20,9 @@
 vpd    pdsrc 0 pwl(0 {vdd} 8.8u {vdd} 8.802u 0)
 
 .control
+* ngspice lowers the time-step tolerance to 1 for XSPICE devices; 7 is its
+* default (chain_common.spice gives the reason)
+set xtrtol=7
 run
 write chain.raw
 .endc

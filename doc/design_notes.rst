@@ -345,6 +345,21 @@ that each note names.
     that switch is not found. The check then takes about 4.5 min on the
     controller and finds nothing.
 
+8.6 Sign-off over its CI time
+    The sign-off took more than the 120 min that CI allows, and was stopped
+    before its verdict. Its 33 chain runs each took 15 to 30 min of one thread
+    on a loaded machine: with the controller in XSPICE, ngspice lowers the
+    time-step tolerance trtol from 7 to 1, and with reltol at 1e-5 the chain
+    took 102,000 time points, 2 to 3 ns apart between clock edges. The chain
+    decks now set reltol 1e-4 and put trtol back to 7 (set xtrtol). At tt,
+    x = +0.5 (benches/chain.sp, extracted C/V, 2026-12-23) that took 53,000
+    points and 165,000 Newton iterations against 102,000 and 365,000, and
+    331 s against 992 s of analysis on a shared machine. It gave the same code
+    (256) and valid time, and held VDET within 7 uV and VREF within 8 uV of
+    the tight run, below 0.01 LSB.
+    The block benches keep reltol 1e-5. The stretch row mismatch_spread_low,
+    which gates nothing, moved with its ten chain runs to make records.
+
 9 Layout
 --------
 

@@ -216,7 +216,7 @@ their status are below.
      - serious
      - Flip-around hold, which cancels the buffer's offset and keeps its
        inputs at VCM.
-     - refhold_offset (30 seeds), mismatch_spread_low
+     - refhold_offset (30 seeds), mismatch_spread_low (make records)
      - Closed. Offset sigma 0.0044 mV at VREF over 30 seeds
        (``refhold``, tt, schematic).
    * - D4

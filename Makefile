@@ -72,16 +72,20 @@ crossings: all
 # Long records on the model and the chain, outside CI
 # ------------------------------------------------------------------------------
 # The model takes the offsets' sigmas of the last sign-off run, whose block
-# benches ran 30 fixed seeds, so make signoff must have run first. The chain
+# benches ran 30 fixed seeds, so make signoff must have run first (or give
+# SIGNOFF_VALUES, and SIGNOFF_RUN to name that run). The chain
 # runs ten fixed mismatch seeds at x = -0.5 (row mismatch_spread_low).
 # doc/records.md is written whatever the verdicts, and a run that leaves no
 # figures fails the target.
 SIGNOFF_VALUES := build/signoff/orodic/spec/values.csv
+SIGNOFF_RUN    := the last make signoff in this tree
 
 records: all
 	rm -rf build/records
 	mkdir -p build/records
 	$(PYTHON) records/sigma.py $(SIGNOFF_VALUES) build/records/sigma.json
+	cp $(SIGNOFF_VALUES) build/records/signoff_values.csv
+	echo "$(SIGNOFF_RUN)" > build/records/signoff_run.txt
 	signoff sim records/records.toml records --corner tt --samples 0 \
 	    --out build/records/model > build/records/model.log 2>&1; \
 	signoff sim records/records.toml chain --corner tt --at x=-0.5 --samples 10 \

@@ -9,19 +9,27 @@ ORODIC datasheet
 -------------
 
 ORODIC is a SKY130 hard macro that converts a differential-capacitance
-pressure sensor into the 10-bit offset-binary code 1024·C1/(C1+C2). One C/V
-converter and one precision full-wave detector measure the total C1+C2 and
-then C1 alone. The total is held on an 8 pF MIM capacitor and buffered as the
-reference VREF of a charge-redistribution SAR, whose array samples the C1
-voltage directly. Both voltages are measured from VCM, so the gain and drift
-of the shared path cancel. The conversion clock is 16 times the probe
+pressure sensor into the 10-bit offset-binary code 1024·C1/(C1+C2). The
+sensor's common electrode is driven by the system's 1 Vpp, 100 kHz probe sine.
+One C/V converter and one precision full-wave detector measure the total C1+C2
+and then C1 alone. The total is held on an 8 pF MIM capacitor and buffered as
+the reference VREF of a 10-bit charge-redistribution SAR, whose array samples
+the C1 voltage directly. Both voltages are measured from VCM, so the gain and
+drift of the shared path cancel. The conversion clock is 16 times the probe
 frequency and both samples are taken at the probe's positive peak, so the
-detector's ripple is the same fraction of both voltages and cancels too.
+detector's ripple is the same fraction of both voltages and cancels too. The
+macro runs from 1.62 to 1.98 V and from -40 to 85 C on 1.8 V devices, with no
+trim.
 
-Every figure in this datasheet is from the schematic, with all analog blocks
-as transistors and the controller's RTL in Icarus through d_cosim, in the
-sign-off run of 2026-12-23 (``signoff run signoff/orodic.toml``) unless a
-block bench is named. No block is drawn yet.
+Every figure in this datasheet names its source. Unless a section says
+otherwise it comes from the sign-off run of 2026-12-23
+(``make signoff``, that is ``signoff run signoff/orodic.toml`` and
+``signoff run signoff/cv.toml``, run by ``.ci/run`` on a fresh clone of
+commit b4438ae), with every analog block as transistors, the
+C/V converter simulated from its extracted layout and the other blocks from
+their schematics, and the controller's RTL in Icarus through d_cosim. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and
+ff_hot (ff, 1.98 V, 85 C, passives low).
 
 2 Pins
 ------
@@ -40,93 +48,363 @@ E1, E2      analog    Sensor electrodes of C1 and C2, 10 pF each to ground
 CLK         input     1.6 MHz, coherent with the probe
 RST_N       input     Asynchronous reset of the controller, active low
 PD          input     Power-down, active high, asserted without a clock
-CODE[9:0]   output    Latest code
+CODE[9:0]   output    Latest code, kept through PD, cleared by RST_N
 VALID       output    High for one clock when CODE changes
 =========== ========= ====================================================
 
-The probe's positive peak must fall on a rising CLK edge, and PD must fall in
-the clock period that ends two rising edges before such an edge. That edge is
-count 0 of the frame.
+The pins obey the following rules.
+
+- The probe's positive peak falls on a rising CLK edge.
+- PD must fall in the clock period that ends two rising edges before an edge
+  that carries the probe's positive peak. PD is synchronised by two
+  registers, so that peak edge becomes count 0 of the frame wherever PD falls
+  inside its period. Section 7.3 gives the error when PD falls in another
+  period.
+- PD asserts the power-down state at once, with CLK running or stopped. RST_N
+  asserts the same state and also clears CODE.
 
 3 Operation
 -----------
 
 The controller counts a 512-clock frame from count 0. The following table
-gives the events of the frame. Switching of the sensor happens at probe zero
-crossings (4 modulo 16), where the charge on C2 is zero, and both samples are
-taken on probe peaks (0 modulo 16).
+gives the events of the frame at 1.6 MHz. The sensor switches change at probe
+zero crossings (4 modulo 16), where the charge on C2 is zero, and both samples
+are taken on probe peaks (0 modulo 16).
 
-====== ==================================================================
-Count  Event
-====== ==================================================================
-PD     Bias off, switches open, vg, vcv, filter and C_H parked at VCM
-0      Bias starts
-36     Park released, total phase (s_tot on), C_H tracks (first frame only)
-256    Hold
-257    Array bottom plates released from VCM
-258    Array samples the detector voltage, top plates on VCM
-260    C1 phase: s_tot off, s_c1 on
-480    Top plates released
-481    Sampling ends
-482    Bottom plates to VCM
-484    Total phase: s_c1 off, s_tot on
-486    Search, one bit every two clocks, MSB first, with half-LSB rounding
-506    CODE updated, VALID high for one clock
-507    Array reset to VCM, C_H tracks again
-====== ==================================================================
+====== ========== ==================================================================
+Count  Time (us)  Event
+====== ========== ==================================================================
+PD     —          Bias off, switches open, vg, vcv, filter and C_H parked at VCM
+0      0          Bias starts (first frame only)
+36     22.5       Park released, total phase (s_tot on), C_H tracks (first frame only)
+256    160.0      Hold
+257    160.6      Array bottom plates released from VCM
+258    161.3      Array samples the detector voltage, top plates on VCM
+259    161.9      Comparator offset storage on
+260    162.5      C1 phase: s_tot off, s_c1 on
+463    289.4      Comparator stage 1 released
+464    290.0      Comparator stage 2 released
+480    300.0      Top plates released
+481    300.6      Sampling ends
+482    301.3      Bottom plates to VCM
+484    302.5      Total phase: s_c1 off, s_tot on
+486    303.8      Search, one bit every two clocks, MSB first, half-LSB rounding
+506    316.3      CODE updated, VALID high for one clock
+507    316.9      Array reset to VCM, C_H tracks again
+512    320.0      Next frame, without the park
+====== ========== ==================================================================
 
-The first code arrives 506 clocks (316.3 us) after count 0, and codes then
-repeat every 320 us. Section 5.5 gives the events that offset cancellation
-adds to the frame (chopping, the flip of the hold and the comparator's
-storage).
+CHOP toggles on every falling CLK edge while the macro is awake and is low at
+the rising edge of every even count. The first code arrives 316.3 us after
+count 0, and codes then repeat every 320 us.
 
-4 Characteristics
------------------
+4 Electrical characteristics
+----------------------------
 
-The following table gives the transfer error, the code less 1024·C1/(C1+C2)
-with C1 = 3 pF/(1+x) and C2 = 3 pF/(1-x), for the first code after power-down
-release. Each figure comes from one ``chain`` run of ``signoff sim`` of
-2026-12-23, with every block from its schematic except the C/V converter,
-which is simulated from its extracted layout.
+The following table gives the rows of the specification and of the blocks
+with their least, typical and greatest figures over the corners of each row.
+Typical is tt. A row that the specification states at one corner has that
+corner alone. The source names the netlist: the schematic, with the C/V
+converter from its extracted layout wherever the bench holds it, the model, or
+the controller's RTL and netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 12 10 6 14
+
+   * - Row
+     - Limit
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - Source
+   * - Transfer error on transistors at typical, each test point
+     - ±3
+     - 0
+     - 0
+     - 0
+     - LSB
+     - schematic, extracted C/V
+   * - Transfer error with the extracted C/V converter, every corner
+     - ±8
+     - -1
+     - 0
+     - 1
+     - LSB
+     - schematic, extracted C/V
+   * - Transfer error at tt with PD released early in its permitted clock period
+     - ±3
+     - 0
+     - 0
+     - 0
+     - LSB
+     - schematic, extracted C/V
+   * - Power-down release to the first code within the corner's transfer limit
+     - <= 500
+     - 317.3
+     - 317.3
+     - 317.3
+     - us
+     - schematic, extracted C/V
+   * - Active supply current, probe source excluded
+     - <= 120
+     - 75.3
+     - 75.3 to 75.4
+     - 75.4
+     - uA
+     - schematic, extracted C/V
+   * - Power-down current of the analog blocks
+     - <= 100
+     - 21.9
+     - -
+     - 21.9
+     - nA
+     - schematic, extracted C/V
+   * - C/V loop phase margin with sensor and parasitics, both phases
+     - >= 55
+     - 62.3
+     - 66.3
+     - 71
+     - deg
+     - extracted C/V
+   * - C/V op-amp gain-bandwidth product
+     - >= 9
+     - 9.64
+     - 9.64
+     - 9.64
+     - MHz
+     - extracted C/V
+   * - Rectifier op-amp loop phase margins, diode conducting
+     - >= 45
+     - 47.9
+     - 52.6
+     - 52.6
+     - deg
+     - schematic
+   * - Reference buffer loop phase margin with the DAC load
+     - >= 55
+     - 72.9
+     - 75.4
+     - 75.4
+     - deg
+     - schematic
+   * - Buffer loop phase margin in track, unity gain, both levels
+     - >= 55
+     - 80.3
+     - 92.8
+     - 92.8
+     - deg
+     - schematic
+   * - Buffer loop phase margin in hold, closed around C_H, both levels
+     - >= 55
+     - 72.9
+     - 75.4
+     - 75.4
+     - deg
+     - schematic
+   * - Bias start-up from power-down release and from a supply ramp
+     - <= 20
+     - 7.23
+     - 8.6
+     - 10.8
+     - us
+     - schematic
+   * - Bias output current after PD release and after a supply ramp, lower of the two
+     - >= 1
+     - 1.53
+     - 2.02
+     - 2.64
+     - uA
+     - schematic
+   * - Bias output current after PD release and after a supply ramp, higher of the two
+     - <= 3.5
+     - 1.53
+     - 2.02
+     - 2.64
+     - uA
+     - schematic
+   * - Detector offset at VDET, intercept of the 0.1 V and 0.4 V levels
+     - ±0.3
+     - -0.0821
+     - -0.0821
+     - 0.445
+     - mV
+     - schematic
+   * - Detector gain error against 1.5 times the mean of the rectified input
+     - ±5
+     - -1.32
+     - -1.06
+     - -1.06
+     - %
+     - schematic
+   * - Hold step of VREF against the tracked VDET, worse of 0.95 and 1.28 V
+     - <= 0.1
+     - 0.0192
+     - 0.0207
+     - 0.0336
+     - mV
+     - schematic
+   * - VREF droop over the 250 clocks from the hold to the last decision
+     - <= 0.1
+     - 0.000782
+     - 0.000782
+     - 0.0247
+     - mV
+     - schematic
+   * - VREF error one clock after the array's MSB step
+     - <= 0.1
+     - 0.0003
+     - 0.0003
+     - 0.00151
+     - mV
+     - schematic
+   * - Comparator decision time at 0.1 LSB after an overdrive of the other sign
+     - <= 100
+     - 1.05
+     - 1.16
+     - 2.07
+     - ns
+     - schematic
+   * - Wrong comparator decisions at 0.1 LSB, ten each way
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - -
+     - schematic
+   * - Mismatch sigma of the detector offset at VDET
+     - <= 0.5
+     - 0.418
+     - 0.418
+     - 0.418
+     - mV
+     - schematic
+   * - Mismatch sigma of the hold and buffer offset at VREF, worse of 0.95 and 1.28 V
+     - <= 0.5
+     - 0.00443
+     - 0.00443
+     - 0.00443
+     - mV
+     - schematic
+   * - Mismatch sigma of the comparator offset, with the array in its sequence
+     - <= 0.25
+     - 0.0882
+     - 0.0882
+     - 0.0882
+     - mV
+     - schematic
+   * - Mismatch sigma of transfer error at x = +0.5 (3-sigma at most 6 LSB) (stretch)
+     - <= 2
+     - 1.42
+     - 1.42
+     - 1.42
+     - LSB
+     - schematic, extracted C/V
+   * - Mismatch sigma of transfer error at x = -0.5 (3-sigma at most 6 LSB) (stretch), make records
+     - <= 2
+     - 0.422
+     - 0.422
+     - 0.422
+     - LSB
+     - schematic, extracted C/V
+   * - Model code against transistor code at typical, each test point
+     - ±2
+     - 0
+     - 0
+     - 0
+     - LSB
+     - model; schematic, extracted C/V
+   * - Nonlinearity on the model over 33 values of x, extracted C/V (stretch)
+     - <= 1
+     - 0.0514
+     - 0.0514
+     - 0.224
+     - LSB
+     - model, extracted C/V
+   * - Self-checking bench of the control logic around the model
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - -
+     - RTL and Yosys netlist
+   * - Outputs unknown after reset in Icarus
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - -
+     - RTL and Yosys netlist
+   * - Setup slack of the routed logic, slow and fast corners, 5% derate
+     - >= 0
+     - 12.7
+     - 12.7
+     - 12.7
+     - ns
+     - routed controller
+   * - Hold slack of the routed logic, slow and fast corners, 5% derate
+     - >= 0
+     - 0.122
+     - 0.122
+     - 0.122
+     - ns
+     - routed controller
+   * - Routing, antenna and DRC violations of the routed logic
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - -
+     - routed controller
+
+The detector's offset misses its ±0.3 mV at ss_cold. It stands in
+``signoff/pending`` with its two recorded attempts, and section 11 gives the
+crossings of the ranges.
+
+4.1 Transfer error
+~~~~~~~~~~~~~~~~~~
+
+The transfer error is the first code after power-down release less
+1024·C1/(C1+C2), with C1 = 3 pF/(1+x) and C2 = 3 pF/(1-x). The following
+table gives it from the ``chain`` bench of the sign-off run.
 
 ========= =========== =========== ===========
 Corner    x = -0.5    x = 0       x = +0.5
 ========= =========== =========== ===========
-tt        0 LSB       0 LSB       0 LSB
-ss_cold   +1 LSB      +1 LSB      +1 LSB
-ff_hot    -1 LSB      -1 LSB      0 LSB
+tt        +0 LSB      +0 LSB      +0 LSB     
+ss_cold   +1 LSB      +1 LSB      +1 LSB     
+ff_hot    -1 LSB      -1 LSB      +0 LSB     
 ========= =========== =========== ===========
 
-Released at 8.8 us instead of 9 us, early in the permitted clock period, the
-macro gives the same code, 256 (0 LSB), at tt, x = +0.5 (``chain_early``).
+The figure shows the transfer error against x from the model over 33 values
+of x (``model_sweep``, with the block parameters of each corner from the
+same sign-off run and the extracted C/V), as the model's codes (steps) and
+its unquantised code (lines), with the transistor points of the ``chain``
+bench as circles. It is made by ``doc/plots/make_plots.py``.
 
-Over ten fixed mismatch seeds at tt, the transfer error has a sigma of
-1.42 LSB at x = +0.5 (errors from -1 to +3 LSB) and 0.42 LSB at x = -0.5
-(0 to +1 LSB), from the same kind of runs.
+.. image:: plots/transfer_error.png
 
-The following table gives the other rows of the specification and of the
-blocks, with the run that gave each figure.
+The model's nonlinearity is the largest distance of its unquantised code from
+the straight line through its values at x = -0.5 and +0.5, in LSB, so that
+gain and offset are removed. It is 0.051 LSB at tt, 0.224 LSB at ss_cold and
+0.113 LSB at ff_hot (``model_sweep``, stretch row model_linearity, limit 1
+LSB). Over the 33 points the model's code differs from the ideal by at most 0
+LSB at tt and 1 LSB at ss_cold and ff_hot.
 
-==================================== ========== ============ ============= ==========================
-Row                                  Limit      Figure       Where         Run
-==================================== ========== ============ ============= ==========================
-Wake-up to the first code in limit   500 us     317.3 us     every corner  chain
-Active supply current, VDDA and VDDD 120 uA     75.4 uA      tt            chain
-Power-down current, VDDA and VCM     100 nA     21.9 nA      ff_hot        powerdown, schematic
-C/V loop phase margin                55 deg     62.3 deg     ff_hot        cv_loop, extracted
-C/V op-amp gain-bandwidth            9 MHz      9.64 MHz     tt            cv_loop, extracted
-Rectifier loop phase margins         45 deg     47.9 deg     ff_hot        detector_loop, schematic
-Buffer phase margin, track           55 deg     80.3 deg     ss_cold       buffer_loop, schematic
-Buffer phase margin, hold            55 deg     72.9 deg     ss_cold       buffer_loop, schematic
-Bias start-up                        20 us      10.8 us      ss_cold       bias_start, schematic
-Detector offset at VDET              ±0.3 mV    +0.445 mV    ss_cold       detector, schematic
-Hold pedestal                        0.1 mV     0.041 mV     crossings     refhold, schematic
-Comparator decision at 0.1 LSB       100 ns     2.1 ns       crossings     comparator, schematic
-==================================== ========== ============ ============= ==========================
+4.2 Mismatch
+~~~~~~~~~~~~
 
-The detector's offset misses its ±0.3 mV at ss_cold (+0.445 mV, about
-0.9 LSB at x = +0.5) and at the crossings of the ranges (section 8). The
-chain at ss_cold still reads within 1 LSB.
+Over ten fixed mismatch seeds at tt the chain's transfer error has a sigma of
+1.42 LSB at x = +0.5 (row mismatch_spread, stretch, limit 2 LSB) and 0.42 LSB
+at x = -0.5 (row mismatch_spread_low, run by ``make records``,
+doc/records.md). The block offsets' sigmas over 30 fixed seeds are 0.418 mV
+for the detector, 0.0044 mV for the hold and 0.088 mV for the comparator,
+against budgets of 0.5, 0.5 and 0.25 mV (section 5.5). The figure sets the
+model's transfer error over 1,000 draws of those offsets (doc/records.md)
+beside the chain's ten seeds at each end.
+
+.. image:: plots/mismatch.png
 
 5 Offset cancellation
 ---------------------
@@ -200,10 +478,10 @@ corner. Because the crossing terms depend on amplitude, the bench also prints
 the detector's own code error 1024·V1/Vt at the amplitude pairs of the three
 test points (0.1/0.4, 0.15/0.3 and 0.3/0.4 V).
 
-If the chopped op-amp's residual input-referred offset exceeds 0.03 mV at a
-corner, the detector moves to the per-frame auto-zero of ORODIC architecture,
-section 4, which stores the second stage's share too and is reviewed again
-before its circuit.
+The chopped op-amps' residual input-referred offset exceeds 0.03 mV at ss_cold
+and ff_hot, so by the offset-scheme review the detector is to move to the
+per-frame auto-zero of ORODIC architecture, section 4, which stores the second
+stage's share too and is reviewed again before its circuit (section 11).
 
 5.2 Comparator
 ~~~~~~~~~~~~~~
@@ -250,26 +528,7 @@ are parked at VCM in PD.
 Every unit capacitor of the array and of the replica top plate is its own
 instance, so each carries its own mismatch draw.
 
-5.5 Counts added to the frame
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The following table gives the events that the offset schemes add to the
-frame.
-
-====== ==================================================================
-Count  Event
-====== ==================================================================
-all    CHOP toggles on the falling CLK edge and is low at the rising edge
-       of every even count
-256    TRK opens the buffer's unity-gain switch, the bottom plate of C_H
-       moves from VDET to VREF about 1 ns later
-259    Comparator offset storage on (both stages)
-463    Stage 1 of the comparator released
-464    Stage 2 of the comparator released
-507    Track on again: unity-gain switch closed, bottom plate back on VDET
-====== ==================================================================
-
-5.6 Offset budget
+5.5 Offset budget
 ~~~~~~~~~~~~~~~~~
 
 An offset δ common to both detector voltages moves the code by
@@ -310,13 +569,14 @@ stretch row, and the detector's parts leave 0.2 mV of its 0.5 mV as margin.
 --------
 
 The following table gives each block's main figures at tt from its own bench
-(schematic, except cv, which is extracted), and its supply current.
+in the sign-off run (schematic, except cv, which is extracted), and its supply
+current.
 
 =========== ================================================================= ========
 Block       Figures at tt                                                      Current
 =========== ================================================================= ========
 bias        2.02 uA per output, 1.53 uA at ss_cold, start-up 8.6 us            11.9 uA
-cv          GBW 9.64 MHz, phase margin 66.3 deg, Rf 3.3 MOhm, Cf 10 pF         32.5 uA
+cv          GBW 9.64 MHz, phase margin 66.3 deg, Rf 3.3 MOhm, Cf 10 pF         31.9 uA
 detector    chopped, offset at VDET -0.08 mV, sigma 0.418 mV, ripple 0.97 %    20.1 uA
 refhold     flip-around hold, offset sigma 0.0044 mV, pedestal at most 0.041   12.2 uA
 sar_dac     1024 units of 7.84 fF, each its own instance, replica top plate    0
@@ -327,26 +587,152 @@ The block currents include the current that each draws from the bias, and the
 bias figure includes its outputs. The offsets' sigmas come from 30 fixed
 mismatch seeds.
 
-7 Waveforms
------------
+7 Real-number model
+-------------------
 
-The figure shows the first conversion after PD release at tt, x = +0.5, from
-the chain bench (schematic) of the sign-off run. It is made by
-``doc/plots/make_plots.py`` from that run's raw file
-(``build/signoff/orodic/spec/chain/tt_x_0.5/chain.raw``), with the optional
-``plot`` packages of the project installed.
+7.1 Equations
+~~~~~~~~~~~~~
+
+The model (model/orodic_model.sv) is a real-number SystemVerilog model of the
+analog chain. It runs in Icarus beside the controller's RTL and takes every
+switch event from it, so the model and the macro share one sequence. It works
+in steps of 25 ns and follows these equations.
+
+- C/V converter. The op-amp is A(s) = A0/(1 + s·A0/ωu). At the virtual ground
+  E1 the sensor delivers Yin·vP and the node sums Ysum, so
+  vo = -vP·Yin/(Yf + Ysum/A) with Yf = 1/Rf + s·Cf. In the total phase C2
+  reaches E1 through s_tot (600 Ohm) with E2's own 10 pF, and in the C1 phase
+  E2 is held at VCM. A change of phase at a probe phase where the two steady
+  states differ leaves the difference on Cf as a DC step, which decays with
+  Rf·Cf.
+- Detector. The rectifier gives G(1 + gain error) times the mean of
+  ``|a·cos + d|`` over a probe period, (2/π)(√(a² − d²) + d·asin(d/a)), plus its
+  offset at VDET. The RC² ladder (R1, C1, R2 and the 8 pF load) settles to
+  that mean, and the ripple at twice the probe frequency has the bench's size
+  and the ladder's phase.
+- Hold. VREF − VCM is VDET at the hold plus the hold's offset, which includes
+  its pedestal, taken linearly between the bench's levels of 0.05 and 0.38 V.
+- Array and comparator. The array holds VDET at the top-plate release. A trial
+  is kept when VDET − VCM less the comparator's offset exceeds
+  (trial − 0.5)·(VREF − VCM)/1024. The comparator's offset is taken linearly
+  between the bench's transitions at codes 0 to 1 and 1022 to 1023.
+
+7.2 Parameters
+~~~~~~~~~~~~~~
+
+The model's parameters come from block benches run at the same corner inside
+the ``model`` and ``model_sweep`` benches, through the run's own models and
+netlists. The following table gives them at the three corners of the
+``model_sweep`` runs of the sign-off run.
+
+========================================= ============= ============= =============
+Parameter (bench)                         tt            ss_cold       ff_hot
+========================================= ============= ============= =============
+Op-amp DC gain, dB (cv_loop)              70.24         67.88         71.26
+Op-amp GBW, MHz (cv_loop)                 9.64          8.16          11.87
+Rf, MOhm (passives)                       3.292         3.522         3.001
+Cf, pF (passives)                         10.06         11.26         8.92
+Ladder R1, kOhm (passives)                239.0         255.7         217.8
+Ladder C1, pF (passives)                  32.08         35.82         28.51
+Ladder R2, kOhm (passives)                997.9         1067.7        909.7
+Load at VDET, pF (passives)               8.04          8.99          7.13
+Detector offset at VDET, mV (detector)    -0.082        +0.445        +0.260
+Detector gain error, % (detector)         -1.06         -1.20         -1.32
+Detector ripple, % (detector)             0.97          0.78          1.19
+Hold offset at 0.95 V, mV (refhold)       -0.0025       +0.0002       -0.0022
+Hold offset at 1.28 V, mV (refhold)       -0.0207       -0.0336       -0.0192
+Comparator offset, code 0 to 1, mV        -0.0088       -0.0049       -0.0225
+Comparator offset, 1022 to 1023, mV       +0.0107       +0.0107       +0.0010
+========================================= ============= ============= =============
+
+The comparator's offsets come from the comparator_offset bench. The hold's
+offsets are VREF less the tracked VDET, so they include the pedestal and the
+droop to the check instant.
+
+7.3 Agreement and records
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``model`` bench runs the block benches, the model and the chain on
+transistors at the same x and prints the model's code less the transistors'
+code. In the sign-off run it reads +0, +0, +0 LSB at x = -0.5, 0 and +0.5 at
+tt (row model_agreement, ±2 LSB).
+
+Records too long for CI run on the model with ``make records`` and are kept in
+doc/records.md with their run. The model's error over the 16 clock periods in
+which PD can fall, its transfer error over 1,000 offset draws, and the chain's
+mismatch at x = -0.5 are given there.
+
+8 Controller
+------------
+
+The controller (rtl/orodic_ctrl.sv) is synthesisable SystemVerilog. Its
+testbench (benches/logic) runs it around the model in Icarus and checks every
+output against the frame table at every clock, the hold and top-plate release
+on multiples of 16, the sensor switches on counts 4 modulo 16, the SAR search
+against the model's comparator over eleven frames from code 0 to 1023, VALID
+and CODE, PD raised mid-frame with CLK stopped, the PD release window and
+RST_N. A reset test counts every output bit that is X or Z after RST_N. The
+``logic`` bench runs both on the RTL and on a netlist that it synthesises
+itself with Yosys onto sky130_fd_sc_hd, simulated with the kit's cell models.
+
+In the sign-off run the ``logic`` bench reads 0 failures and 0 unknown
+outputs on the RTL and on the netlist (rows logic_bench and logic_reset). Its
+planted fault moves the top-plate release to count 481 (the review's R7 case)
+and is caught by logic_bench.
+
+The ``flow`` bench runs the kit's stock OpenROAD flow on the controller
+(flow/) with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners and a 5 % derate, then the flow's KLayout DRC with its
+front-end rules turned on. The clock is constrained at 50 ns (20 MHz), 12.5
+times the product's 1.6 MHz. The following table gives its figures.
+
+====================================== ========== ========== ========
+Figure                                 Slow       Fast       Limit
+====================================== ========== ========== ========
+Setup slack at 50 ns, 5 % derate       12.68 ns   14.01 ns   0 ns
+Hold slack, 5 % derate                 0.582 ns   0.122 ns   0 ns
+====================================== ========== ========== ========
+
+The routed controller has 353 cells besides fill and tap cells, and 0
+detailed-routing, antenna and DRC violations. Its power, from the flow's
+report with the clock at the product's 625 ns and the tool's default
+switching activity, is 9.28 uW at the higher of the two corners (fast).
+
+9 Layout
+--------
+
+The C/V converter (op-amp, switches, Rf and Cf) is drawn by layout/cv.py
+around a common-centroid input pair and passes DRC and LVS in
+``signoff run signoff/cv.toml``. The figure is made by
+``doc/plots/make_layout_plot.py`` from ``build/gds/cv.gds``.
+
+.. image:: plots/cv_layout.png
+
+10 Curves
+---------
+
+The first figure shows the first conversion after PD release at tt, x = +0.5,
+from the ``chain`` bench of the sign-off run (schematic with the extracted
+C/V). The second shows the C/V loop gain in both phases at x = -0.5 and +0.5
+at every corner, from the ``cv_loop`` bench of ``signoff run
+signoff/cv.toml`` (extracted). Both are made by ``doc/plots/make_plots.py``.
 
 .. image:: plots/chain_frame.png
 
-8 Open items
-------------
+.. image:: plots/cv_loop_gain.png
 
-The detector's systematic offset is open. It reads +0.445 mV at ss_cold and,
-at the crossings of the ranges, +2.84 mV at ff, 1.62 V and 85 C, +0.94 mV at
-ss with passives low and -0.40 mV at ff with passives high (doc/crossings.md,
-schematic). Its half-wave loop has 35.5 degrees of phase margin at ss with
-passives low. The chopped residue also exceeds the 0.03 mV of section 5.1, so
-the detector is to move to per-frame auto-zero, which needs its own review
-first. The model, the logic bench and reset test, the controller's flow and
-two of the planted faults are not built yet. Everything open stands in
-``signoff/pending`` with its reason.
+11 Open items
+-------------
+
+Two items stand in ``signoff/pending``, each with its best figure.
+
+- The detector's systematic offset reads +0.445 mV at ss_cold against
+  ±0.3 mV, about 0.9 LSB at x = +0.5. Two attempts are recorded in the design
+  notes (3.16 and 3.17). The chopped residue also exceeds 0.03 mV, so the next
+  attempt is the per-frame auto-zero, which needs its own review before its
+  circuit.
+- At the crossings of the ranges (doc/crossings.md, ``make crossings``,
+  schematic) the detector's offset reaches +2.84 mV at ff, 1.62 V and 85 C,
+  and its half-wave loop has 35.5 degrees of phase margin at ss with passives
+  low. The array's low-Vt switches leak 0.46 nA into VDET at ff, 1.62 V and
+  85 C, which no row measures yet.

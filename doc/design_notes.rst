@@ -356,7 +356,8 @@ that each note names.
     points and 165,000 Newton iterations against 102,000 and 365,000, and
     331 s against 992 s of analysis on a shared machine. It gave the same code
     (256) and valid time, and held VDET within 7 uV and VREF within 8 uV of
-    the tight run, below 0.01 LSB.
+    the tight run, below 0.01 LSB; at ss_cold, x = -0.5 it gave the same code
+    (769) and valid time, VDET within 8.3 uV and VREF within 1.1 uV.
     The block benches keep reltol 1e-5. The stretch row mismatch_spread_low,
     which gates nothing, moved with its ten chain runs to make records.
 

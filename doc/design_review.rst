@@ -106,15 +106,19 @@ transistor cut. Figures are from the schematic and name their bench and corner.
      - moderate (stretch)
      - Offset cancellation chosen in the corners and mismatch work.
      - chain mismatch_spread
-     - Open. The comparator now has a preamplifier, whose gain divides the
-       latch's offset.
+     - Closed by the offset cancellation of section 5 of this record: sigma
+       1.42 LSB at x = +0.5 over ten seeds (``chain``, sign-off run of
+       b4438ae, schematic with the extracted C/V).
    * - R11
      - 25 chain runs at 5 minutes each do not fit 30 minutes of CI.
      - moderate
      - One chain run in at most 3.5 minutes on one thread.
      - CI log
-     - A chain run takes 1 min 44 s of one thread at tt (x = +0.5), and the
-       whole .ci/run on a fresh clone 6 min 1 s on 8 cores.
+     - Open. Chopping and the single-unit array took a chain run to 9 to
+       16 min of one thread, and the sign-off past the 120 min of CI. With
+       the chain's own tolerance (design notes, 8.6) and the seeds at
+       x = -0.5 in ``make records``, .ci/run on a fresh clone of b4438ae
+       took 85 min on 8 cores, over the 30 min aimed at.
 
 2 Second review
 ---------------

@@ -17,28 +17,39 @@ OUTPUT = ROOT / "doc" / "records.md"
 PERIODS = 16
 SAMPLES = 10
 
-# A run line of signoff sim, such as "chain tt_x_-0.5_sample_3: code=768, error_lsb=0, ..."
-RUN_LINE = re.compile(r"^chain (tt_x_-0\.5(?:_sample_(\d+))?): (.*)$")
+# A run folder of signoff sim: tt_x_-0.5_sample_N with seed N
+RUN_FOLDER = re.compile(r"^tt_x_-0\.5_sample_(\d+)$")
+
+
+def signoff_row(runs, name, where):
+    """One value of the sign-off run's table, such as the chain's ten seeds at x = +0.5."""
+    values = runs / "signoff_values.csv"
+    if not values.is_file():
+        return None
+    with open(values, newline="") as handle:
+        rows = [row for row in csv.DictReader(handle)
+                if row["row"] == name and row["where"].split(",")[0] == where]
+    return rows[0] if len(rows) == 1 else None
 
 
 def chain_records(runs):
     """Sigma of mismatch_spread_low and each seed's error, from the chain run."""
     values = runs / "chain" / "spec" / "values.csv"
-    log = runs / "chain.log"
-    if not values.is_file() or not log.is_file():
+    if not values.is_file():
         return None, {}, "the chain run left no table"
     with open(values, newline="") as handle:
         rows = [row for row in csv.DictReader(handle) if row["row"] == "mismatch_spread_low"]
     if len(rows) != 1:
         return None, {}, "the chain run's table has no single value of mismatch_spread_low"
     errors = {}
-    for line in log.read_text().splitlines():
-        match = RUN_LINE.match(line.strip())
-        if not match:
+    for folder in sorted((runs / "chain" / "spec" / "chain").glob("tt_x_-0.5*")):
+        match = RUN_FOLDER.match(folder.name)
+        post = folder / "post.log"
+        if not match or not post.is_file():
             continue
-        pairs = dict(item.split("=", 1) for item in match.group(3).split(", ") if "=" in item)
-        if "error_lsb" in pairs:
-            errors[int(match.group(2) or 0)] = float(pairs["error_lsb"])
+        found = figures(post.read_text())
+        if "error_lsb" in found:
+            errors[int(match.group(1))] = found["error_lsb"]
     return rows[0], errors, None
 
 
@@ -52,16 +63,22 @@ def main():
     found = figures(logs[0].read_text())
     verdict = (runs / "model.log").read_text().strip().splitlines()
     sigma = json.loads((runs / "sigma.json").read_text())
+    source = runs / "signoff_run.txt"
+    signoff_run = source.read_text().strip() if source.is_file() else "a sign-off run not named"
 
     needed = [f"pd_period_{k:02d}_{side}05_lsb" for k in range(PERIODS) for side in "pm"]
     needed += [f"mismatch_{side}05_{stat}_lsb" for side in "pm"
                for stat in ("sigma", "mean", "min", "max")]
     missing = [name for name in needed if name not in found]
     spread, errors, problem = chain_records(runs)
-    if problem is None and sorted(errors) != list(range(SAMPLES + 1)):
-        problem = f"the chain run printed errors of {len(errors)} runs, not {SAMPLES + 1}"
+    if problem is None and sorted(errors) != list(range(1, SAMPLES + 1)):
+        problem = f"the chain run printed errors of {len(errors)} seeds, not {SAMPLES}"
     if problem:
         missing.append(problem)
+    high = signoff_row(runs, "mismatch_spread", "tt x=0.5")
+    nominal = signoff_row(runs, "transfer_error_typ", "tt x=-0.5")
+    if high is None or nominal is None:
+        missing.append("the sign-off table lacks mismatch_spread or transfer_error_typ at tt")
     if missing:
         OUTPUT.write_text(
             "# Records of the model and the chain\n\n"
@@ -78,7 +95,8 @@ def main():
         "real-number model (model/orodic_model.sv) with the controller's RTL in Icarus,",
         "and the block parameters of the typical corner simulated in the same run, on",
         "the schematic with the extracted C/V converter. Those of section 3 come from",
-        "the transistor chain.",
+        "the transistor chain. The offsets' sigmas and the sign-off figures quoted",
+        f"below come from {signoff_run}.",
         "",
         "## 1 Power-down release",
         "",
@@ -98,8 +116,8 @@ def main():
         "## 2 Mismatch",
         "",
         f"The model drew the block offsets {int(found.get('mismatch_draws', 0))} times from normal laws",
-        "about their typical values, with the sigmas that the last sign-off run",
-        "(`make signoff`) measured over 30 fixed seeds at tt on each block's own",
+        "about their typical values, with the sigmas that the sign-off run",
+        "measured over 30 fixed seeds at tt on each block's own",
         "bench. The hold's and the comparator's draws shift both of their levels",
         "alike.",
         "",
@@ -119,18 +137,28 @@ def main():
                      f"{found[f'mismatch_{side}05_mean_lsb']:+.3f} | "
                      f"{found[f'mismatch_{side}05_min_lsb']:+.0f} | "
                      f"{found[f'mismatch_{side}05_max_lsb']:+.0f} |")
+    lines += [
+        "",
+        "Beside them, the transistor chain over ten fixed mismatch seeds at tt had",
+        f"a sigma of {float(high['value']):.2f} LSB at x = +0.5 in the sign-off run (row mismatch_spread,",
+        f"{high['netlist']} with the extracted C/V) and {float(spread['value']):.2f} LSB at x = -0.5 in",
+        "this run (section 3).",
+        "The chain draws every device's mismatch; the model draws only the three",
+        "offsets.",
+    ]
     chain_verdict = (runs / "chain.log").read_text().strip().splitlines()
     lines += [
         "",
         "## 3 Mismatch on transistors at x = -0.5",
         "",
-        "The transistor chain (benches/chain.sp) ran at tt and x = -0.5 without mismatch",
-        f"and over {SAMPLES} fixed mismatch seeds (signoff sim, {spread['netlist']}). Row",
-        "mismatch_spread_low holds the sigma of the transfer error to 2 LSB.",
+        "The transistor chain (benches/chain.sp) ran at tt and x = -0.5 over",
+        f"{SAMPLES} fixed mismatch seeds (signoff sim, {spread['netlist']} with the extracted",
+        "C/V). Row mismatch_spread_low holds the sigma of the transfer error to 2 LSB.",
+        "The run without mismatch is the sign-off's (row transfer_error_typ).",
         "",
         "| Run | Transfer error (LSB) |",
         "|---|---|",
-        f"| no mismatch | {errors[0]:+.0f} |",
+        f"| no mismatch (sign-off) | {float(nominal['value']):+.0f} |",
     ]
     lines += [f"| seed {k} | {errors[k]:+.0f} |" for k in range(1, SAMPLES + 1)]
     lines += [

@@ -144,22 +144,43 @@ def loop_gain(cv, output):
 # ------------------------------------------------------------------------------
 # Mismatch spread
 # ------------------------------------------------------------------------------
-def mismatch(records, output):
-    with open(require(records / "mismatch.csv"), newline="") as handle:
+def seed_errors(folder, x):
+    """Transfer errors of a chain's mismatch seeds, from each run's post.log."""
+    errors = []
+    for run in sorted(folder.glob(f"tt_x_{x}_sample_*")):
+        for line in require(run / "post.log").read_text().splitlines():
+            name, _, value = line.partition("=")
+            if name.strip() == "error_lsb":
+                errors.append(float(value))
+    if len(errors) != 10:
+        raise SystemExit(f"make_plots: {folder} holds {len(errors)} seeds at x = {x}, not 10")
+    return numpy.array(errors)
+
+
+def mismatch(records, signoff, output):
+    with open(require(records / "model" / "spec" / "records" / "tt" / "mismatch.csv"),
+              newline="") as handle:
         rows = list(csv.DictReader(handle))
+    seeds = {"+0.5": (seed_errors(signoff / "chain", "0.5"), "sign-off"),
+             "-0.5": (seed_errors(records / "chain" / "spec" / "chain", "-0.5"), "make records")}
     figure, axes = plt.subplots(1, 2, figsize=(7.0, 3.0), sharey=True, dpi=100)
-    for axis, column, title in ((axes[0], "error_+0.5", "x = +0.5"), (axes[1], "error_-0.5", "x = -0.5")):
-        errors = numpy.array([float(row[column]) for row in rows])
-        bins = numpy.arange(errors.min() - 0.5, errors.max() + 1.5)
-        axis.hist(errors, bins=bins, color="tab:blue", alpha=0.7,
+    for axis, x in ((axes[0], "+0.5"), (axes[1], "-0.5")):
+        errors = numpy.array([float(row[f"error_{x}"]) for row in rows])
+        chain, run = seeds[x]
+        low = min(errors.min(), chain.min())
+        high = max(errors.max(), chain.max())
+        bins = numpy.arange(low - 0.5, high + 1.5)
+        axis.hist(errors, bins=bins, color="tab:blue", alpha=0.7, density=True,
                   label=f"model, {len(errors)} draws, sigma {errors.std():.2f} LSB")
-        axis.set_title(title, fontsize=9)
+        axis.hist(chain, bins=bins, histtype="step", color="tab:red", lw=1.4, density=True,
+                  label=f"transistors, 10 seeds ({run}), sigma {chain.std(ddof=1):.2f} LSB")
+        axis.set_title(f"x = {x}", fontsize=9)
         axis.set_xlabel("transfer error (LSB)")
-        axis.legend(fontsize=7)
+        axis.legend(fontsize=6)
         axis.grid(True, lw=0.3)
-    axes[0].set_ylabel("draws")
-    figure.suptitle("Transfer error under mismatch at tt, model with the block benches' offset sigmas",
-                    fontsize=9)
+    axes[0].set_ylabel("fraction of runs")
+    figure.suptitle("Transfer error under mismatch at tt: model with the block benches' offset "
+                    "sigmas, and the chain", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -176,7 +197,7 @@ def main():
     frame(options.chain, HERE / "chain_frame.png")
     transfer(options.signoff / "orodic" / "spec", HERE / "transfer_error.png")
     loop_gain(options.signoff / "cv" / "spec", HERE / "cv_loop_gain.png")
-    mismatch(options.records / "model" / "spec" / "records" / "tt", HERE / "mismatch.png")
+    mismatch(options.records, options.signoff / "orodic" / "spec", HERE / "mismatch.png")
 
 
 if __name__ == "__main__":

@@ -23,12 +23,11 @@ the shared C/V converter and detector cancel in the code. The macro runs from
 
 ## Results
 
-The figures below come from single runs of `signoff sim` of 2026-12-23 on
-the schematic of every block except the C/V converter, which is simulated
-from its extracted layout, with the controller's RTL in Icarus through
-d_cosim. The C/V converter's own figures come from `signoff run
-signoff/cv.toml` on its extracted layout. The datasheet (doc/datasheet.rst)
-gives every figure with its corner.
+The figures below come from the sign-off run of 2026-12-23 (`make signoff`,
+run by `.ci/run` on a fresh clone of commit b4438ae), with every analog block as transistors,
+the C/V converter simulated from its extracted layout and the other blocks
+from their schematics, and the controller's RTL in Icarus through d_cosim.
+The datasheet (doc/datasheet.rst) gives every figure with its corner.
 
 The table gives the worst figure of each row over the corners that the row
 covers (tt, ss_cold and ff_hot, and x = -0.5, 0 and +0.5 where the row has
@@ -36,9 +35,9 @@ them).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Transfer error at tt | ±3 LSB | 0 LSB | tt, every x | chain, schematic with extracted C/V |
-| Transfer error, every corner | ±8 LSB | ±1 LSB | ss_cold and ff_hot | chain, schematic with extracted C/V |
-| Transfer error, PD released early in its window | ±3 LSB | 0 LSB | tt, x = +0.5 | chain_early, schematic with extracted C/V |
+| Transfer error at tt | ±3 LSB | +0 LSB | tt, every x | chain, schematic with extracted C/V |
+| Transfer error, every corner | ±8 LSB | +1 and -1 LSB | ss_cold every x, ff_hot x = -0.5 and 0 | chain, schematic with extracted C/V |
+| Transfer error, PD released early in its window | ±3 LSB | +0 LSB | tt, x = +0.5 | chain_early |
 | Wake-up to the first code within the limit | 500 us | 317.3 us | every corner | chain |
 | Active supply current at tt | 120 uA | 75.4 uA | tt | chain |
 | Power-down current, VDDA and VCM | 100 nA | 21.9 nA | ff_hot | powerdown, schematic |
@@ -47,19 +46,29 @@ them).
 | Rectifier loop phase margins | 45 deg | 47.9 deg | ff_hot | detector_loop, schematic |
 | Reference buffer phase margin, track and hold | 55 deg | 72.9 deg | ss_cold | buffer_loop, schematic |
 | Bias start-up | 20 us | 10.8 us | ss_cold | bias_start, schematic |
+| Model against transistors at tt | ±2 LSB | +0 LSB | tt, every x | model (block benches, model, chain) |
+| Model nonlinearity over 33 points (stretch) | 1 LSB | 0.22 LSB | ss_cold | model_sweep, model with extracted C/V parameters |
+| Controller testbench failures | 0 | 0 | RTL and netlist | logic, Icarus |
+| Controller outputs unknown after RST_N | 0 | 0 | RTL and netlist | logic, Icarus |
+| Controller setup slack at 20 MHz, 5 % derate | 0 ns | 12.68 ns | slow | flow, routed |
+| Controller hold slack, 5 % derate | 0 ns | 0.122 ns | fast | flow, routed |
+| Routing, antenna and DRC violations | 0 | 0 | controller | flow, routed |
 | Mismatch sigma at x = +0.5 (stretch) | 2 LSB | 1.42 LSB | tt, 10 samples | chain |
-| Mismatch sigma at x = -0.5 (stretch) | 2 LSB | 0.42 LSB | tt, 10 samples | chain |
+| Mismatch sigma at x = -0.5 (stretch, make records) | 2 LSB | 0.42 LSB | tt, 10 samples | chain |
 | Detector offset at VDET | ±0.3 mV | +0.445 mV, unmet | ss_cold | detector, schematic |
 
 The detector's offset at ss_cold and at the crossings of the ranges
-(doc/crossings.md) is open, as are the model, the logic bench and the
-controller's flow. Each stands in `signoff/pending` with its reason. One chain
-run takes about 9 min of one thread at tt.
+(doc/crossings.md) is open. Both stand in `signoff/pending` with their
+reasons. The whole of `.ci/run` took 85 min on 8 cores (fresh clone with an
+empty HOME, 2026-12-23), over the 30 min aimed at: its 23 chain runs take
+about 15 min of one thread each on a full machine, close to half of all the
+simulation time, and the block benches' 30 mismatch seeds about a third.
 
 ## Use
 
-The project needs the sign-off command `signoff`, ngspice with d_cosim and
-Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Python 3.11 and GNU make.
+The project needs the sign-off command `signoff`, ngspice with d_cosim,
+Icarus Verilog, Yosys, OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, the
+sky130A kit under `$PDK_ROOT`, Python 3.11 and GNU make.
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
 
@@ -68,9 +77,18 @@ controller first; `make chain X=-0.5` picks another point):
 
     make chain
 
-All tests, the unit tests of the code reader and the whole sign-off run:
+All tests, the unit tests of the Python code and the whole sign-off run:
 
     make test
+
+The controller through the kit's OpenROAD flow alone (output in build/flow),
+the block benches at the crossings of the ranges, and the long records (the
+model's, which read the last sign-off run's offset sigmas, and the chain's ten
+mismatch seeds at x = -0.5) are make targets outside the test:
+
+    make flow
+    make crossings
+    make records
 
 ## Layout of the repository
 
@@ -78,10 +96,13 @@ All tests, the unit tests of the code reader and the whole sign-off run:
 |---|---|
 | cells/ | One SPICE subcircuit per block, and the top level `orodic.spice` |
 | rtl/ | Controller in SystemVerilog |
+| model/ | Real-number model of the analog chain, and its one-conversion top |
+| flow/ | OpenROAD flow settings, constraints and script of the controller |
+| records/ | Records of the model and the chain outside CI, and the writer of doc/records.md |
 | layout/ | KLayout script that draws the C/V converter into build/gds |
-| benches/ | ngspice testbenches, and the controller's d_cosim wrapper |
-| orodic/ | Python reader of ngspice raw files and the chain's figures |
+| benches/ | ngspice testbenches, the controller's d_cosim wrapper, and the controller's SystemVerilog testbenches in benches/logic |
+| orodic/ | Python code of the command benches (model, logic, flow) and the chain's figures |
 | signoff/ | Sign-off configurations, the specification's limits and the pending list |
 | crossings/ | Corners at the crossings of the ranges, and the writer of doc/crossings.md |
 | tests/ | Unit tests, their synthetic inputs and the planted faults |
-| doc/ | Datasheet, design review and design notes |
+| doc/ | Datasheet, design review, design notes, records and their plots |

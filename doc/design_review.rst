@@ -117,8 +117,9 @@ transistor cut. Figures are from the schematic and name their bench and corner.
      - Open. Chopping and the single-unit array took a chain run to 9 to
        16 min of one thread, and the sign-off past the 120 min of CI. With
        the chain's own tolerance (design notes, 8.6) and the seeds at
-       x = -0.5 in ``make records``, .ci/run on a fresh clone of b4438ae
-       took 85 min on 8 cores, over the 30 min aimed at.
+       x = -0.5 in ``make records``, .ci/run on a fresh clone took 85 min
+       on 8 cores for b4438ae and 67 min for 028aedf, over the 30 min aimed
+       at.
 
 2 Second review
 ---------------

@@ -59,8 +59,10 @@ them).
 
 The detector's offset at ss_cold and at the crossings of the ranges
 (doc/crossings.md) is open. Both stand in `signoff/pending` with their
-reasons. The whole of `.ci/run` took 85 min on 8 cores (fresh clone with an
-empty HOME, 2026-12-23), over the 30 min aimed at: its 23 chain runs take
+reasons. The whole of `.ci/run` took 85 min on 8 cores for commit b4438ae,
+beside two other simulations, and 67 min for commit 028aedf on an otherwise
+idle machine (fresh clones with an empty HOME, 2026-12-23 and 24), over the
+30 min aimed at: its 23 chain runs take
 about 15 min of one thread each on a full machine, close to half of all the
 simulation time, and the block benches' 30 mismatch seeds about a third.
 

@@ -25,6 +25,7 @@ import numpy  # noqa: E402
 
 from orodic import codes  # noqa: E402
 from orodic.raw import read  # noqa: E402
+from orodic.spice import figures  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 BUILD = HERE.parent.parent / "build"
@@ -148,10 +149,9 @@ def seed_errors(folder, x):
     """Transfer errors of a chain's mismatch seeds, from each run's post.log."""
     errors = []
     for run in sorted(folder.glob(f"tt_x_{x}_sample_*")):
-        for line in require(run / "post.log").read_text().splitlines():
-            name, _, value = line.partition("=")
-            if name.strip() == "error_lsb":
-                errors.append(float(value))
+        found = figures(require(run / "post.log").read_text())
+        if "error_lsb" in found:
+            errors.append(found["error_lsb"])
     if len(errors) != 10:
         raise SystemExit(f"make_plots: {folder} holds {len(errors)} seeds at x = {x}, not 10")
     return numpy.array(errors)

@@ -8,7 +8,7 @@ CONFIG  := signoff/orodic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 X      ?= 0.5
 
-.PHONY: all setup rtl layout unit signoff test chain flow crossings records clean
+.PHONY: all setup rtl layout unit signoff test chain flow crossings records accuracy clean
 
 all: setup rtl layout
 
@@ -67,6 +67,20 @@ crossings: all
 	    verdict=$$(tail -n 1 build/crossings.log); \
 	    $(PYTHON) crossings/record.py "$$verdict"
 	tail -n 1 build/crossings.log
+
+# ------------------------------------------------------------------------------
+# Chain deck against its tight reference, outside CI
+# ------------------------------------------------------------------------------
+# doc/accuracy.md is written whatever the verdicts, and the target fails when
+# the run leaves no table or a point is not accepted.
+ACCURACY_RUN := the last make accuracy in this tree
+
+accuracy: all
+	rm -rf build/signoff/accuracy
+	signoff run accuracy/accuracy.toml > build/accuracy.log 2>&1; \
+	    verdict=$$(tail -n 1 build/accuracy.log); \
+	    $(PYTHON) -m orodic.accuracy build/signoff/accuracy/spec/values.csv doc/accuracy.md \
+	        --verdict "$$verdict" --run "$(ACCURACY_RUN)"
 
 # ------------------------------------------------------------------------------
 # Long records on the model and the chain, outside CI

@@ -19,9 +19,11 @@
 * 10 us, so frame count 0 lands on that peak.
 vpd    pdsrc 0 pwl(0 {vdd} 9u {vdd} 9.002u 0)
 
+.include benches/chain_settings.spice
+
 .control
 * ngspice lowers the time-step tolerance to 1 for XSPICE devices; 7 is its
-* default (chain_common.spice gives the reason)
+* default (chain_settings.spice gives the reason)
 set xtrtol=7
 run
 write chain.raw

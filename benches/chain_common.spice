@@ -36,13 +36,4 @@ xdut   vdda vddd 0 vcm e1 e2 clk rst_n pd
 .save v(pd) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5)
 +     v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vddd)
 +     v(xdut.vcv) v(xdut.vdet) v(xdut.vref) v(xdut.ib_cv)
-* The chain's own tolerance. The sign-off's reltol of 1e-5 serves the block
-* benches, which resolve offsets of a few uV. Here reltol 1e-4, with the
-* XSPICE time-step tolerance put back from 1 to ngspice's 7 (set xtrtol in the
-* decks' control), held VDET and VREF within 8 uV (0.007 LSB) of the tight
-* run and gave the same code and valid time at tt, x = +0.5, with 2.2 times
-* fewer Newton iterations (design notes, 8.6). KLU solves the same steps as
-* Sparse 1.3 in 8 % less time.
-.option reltol=1e-4 klu
-.tran 10n 327u
-
++     v(vcm) v(xdut.tops_t) v(xdut.cmpclk_t)

@@ -19,9 +19,11 @@
 * pin rule allows for count 0 at the probe peak of 10 us.
 vpd    pdsrc 0 pwl(0 {vdd} 8.8u {vdd} 8.802u 0)
 
+.include benches/chain_settings.spice
+
 .control
 * ngspice lowers the time-step tolerance to 1 for XSPICE devices; 7 is its
-* default (chain_common.spice gives the reason)
+* default (chain_settings.spice gives the reason)
 set xtrtol=7
 run
 write chain.raw

@@ -140,7 +140,10 @@ xcmp   vdda 0 ibc lo vcm clk az1 az1b az2 az2b topr top q comparator
 xld    q 0 0 vdda vdda qload sky130_fd_sc_hd__inv_1
 
 .save v(q)
-.tran 2n {t506} 0 20n
+* A 100 ns maximum step gave the same thresholds to the last bisection step
+* as 20 ns at tt (seed 1), ss_cold and ff_hot, in 22 % less time (design
+* notes, 10.4).
+.tran 2n {t506} 0 100n
 
 * ------------------------------------------------------------------------------
 * Threshold search

@@ -64,7 +64,9 @@ cload  vout vcm 8p
 * ------------------------------------------------------------------------------
 * Each level settles for 150 us, 11 slowest filter poles after the park ends.
 * It is then sampled at the last two probe peaks, where the chain samples it,
-* and averaged over the last probe period for gain and ripple.
+* and averaged over the last probe period for gain and ripple. A 20 ns maximum
+* step moved the offset by at most 1.1 uV and the code errors by 0.005 LSB
+* against 10 ns at the three corners (design notes, 10.4).
 let amps = vector(4)
 let amps[0] = 0.1
 let amps[1] = 0.15
@@ -79,7 +81,7 @@ while i < 4
   let a = amps[i]
   alterparam amp = $&a
   reset
-  tran 5n 162u 0 10n
+  tran 5n 162u 0 20n
   let out = v(vout) - v(vcm)
   let idd = -i(vdet)
   meas tran peak1 find out at=142u

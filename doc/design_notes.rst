@@ -356,8 +356,11 @@ that each note names.
     points and 165,000 Newton iterations against 102,000 and 365,000, and
     331 s against 992 s of analysis on a shared machine. It gave the same code
     (256) and valid time, and held VDET within 7 uV and VREF within 8 uV of
-    the tight run, below 0.01 LSB; at ss_cold, x = -0.5 it gave the same code
-    (769) and valid time, VDET within 8.3 uV and VREF within 1.1 uV.
+    the tight run; at ss_cold, x = -0.5 it gave the same code (769) and valid
+    time, VDET within 8.3 uV and VREF within 1.1 uV. The LSB is
+    (VREF - VCM)/1024, 0.373 mV at x = +0.5 and -0.5, so 8 uV is 0.021 LSB.
+    An earlier version of this note and of the chain deck took the LSB from
+    ground, VREF/1024, and gave 0.007 LSB.
     The block benches keep reltol 1e-5. The stretch row mismatch_spread_low,
     which gates nothing, moved with its ten chain runs to make records.
 
@@ -368,3 +371,96 @@ that each note names.
     The 0.5 um via2 pads on a 0.4 um met3 riser left a 0.2 um notch between
     two vias 0.7 um apart, which both DRC decks flagged as m3.2. The risers
     are now 0.5 um wide, the same as the pads.
+
+10 Run time
+-----------
+
+10.1 Profile of a chain run
+    One chain run at tt, x = +0.5, with the deck of note 8.6 (reltol 1e-4,
+    trtol 7, 10 ns maximum step, trapezoidal integration) took 314 s of CPU
+    on one thread of an otherwise idle machine (ngspice's ``rusage all``,
+    2026-12-24). It took 53,127 accepted and 3,743 rejected time points and
+    164,664 Newton iterations, 3.1 a point. Matrix load took 228 s (72 %),
+    factorisation 26 s (8 %), the truncation-error check 22 s (7 %), the
+    solves 8 s (3 %) and the rest 33 s (XSPICE events, d_cosim and output).
+    Parsing took under 2 s.
+
+    The points cluster as follows. 58 % of them lie at the 10 ns maximum
+    step. A clock period holds about 100 points: 62 at the maximum step, 12
+    after the rising CLK edge and 32 after the falling one. Each corner of
+    the 2 ns CLK ramp is a breakpoint that cuts the step to 0.2 or 0.16 ns,
+    after which it can only double per point. On the falling edge the
+    controller also toggles CHOP, whose bridge edge cuts the step to 6 ps,
+    and the chopper switches hold it near 30 to 60 ps for half a nanosecond.
+    The search takes 138 points a clock and the hold 129.
+
+    MOSFET evaluation takes the load time. Two separate decks on a loaded
+    machine took 1.9 us per kit MOSFET and iteration (200 devices) and
+    0.02 us per MIM capacitor (2,000 devices), so the chain's 714 MOSFETs take
+    about 96 % of its load. Shared out by MOSFET count, the detector's 314
+    take 44 %, the switch drivers' 146 (kit cells) 20 %, the hold's 68 10 %,
+    the extracted C/V's 64 9 %, the array's 61 9 %, the comparator's 47 7 %
+    and the bias's 14 2 %. The CHOP toggles are the dearest events: with CHOP
+    at CLK/4 the same deck needed 75 % of the iterations (note 10.5), so each
+    toggle costs about 110 iterations and the toggles take half of them.
+
+10.2 Reference of the chain deck and the ratio read at the release
+    The chain deck is judged against benches/chain_tight.sp (reltol 1e-5,
+    ngspice's own trtol of 1 with XSPICE devices, 10 ns maximum step) by the
+    code-equivalent ratio 1024·(VDET - VCM)/(VREF - VCM). A reference run
+    with a 5 ns step read 769.181 against its 769.182 at ss_cold, x = -0.5,
+    so the reference is converged far below the 0.05 LSB of the comparison.
+    The first version of the ratio read VDET where the top-plate drive
+    crosses half its swing, and caught the release's own kick of about 1 mV
+    (253.16 against a code of 256 at ff_hot). VDET and VREF are now read
+    1 ns before their edges.
+
+10.3 Faster chain deck (three attempts at 1.5 min)
+    Every candidate ran at tt, ss_cold and ff_hot at x = +0.5 and at ss_cold,
+    x = -0.5, against the reference. A deck is accepted with the same code
+    and VALID time and the ratio within 0.05 LSB at all four. Iterations are
+    those at tt; each figure below is the worst ratio difference.
+
+    - Attempt 1: 100 ns maximum step, abstol 1e-11, chgtol 1e-13 and device
+      bypass. 87,051 iterations, -0.12 LSB at ss_cold, x = -0.5. Bypass keeps
+      the hold buffer's devices on stale operating points, and VREF drifted
+      by 40 to 57 uV across the hold at ss_cold.
+    - Attempt 2: Gear integration, abstol 1e-10, chgtol 1e-12 and bypass.
+      60,417 iterations, code 258 against 257 at ss_cold, x = +0.5, and
+      -0.13 LSB at x = -0.5.
+    - Attempt 3: Gear, abstol 1e-11 and chgtol 1e-13 without bypass. 80,516
+      iterations and 148 s at tt alone, but +0.083 LSB at ff_hot with a
+      100 ns step and -0.053 LSB at ss_cold with 50 ns.
+
+    Loosening the charge tolerance is what costs accuracy. chgtol 1e-13 alone
+    gave the same iterations and errors as with abstol 1e-11 (-0.091 LSB at
+    ss_cold, x = +0.5), abstol 3e-12 alone changed nothing, and abstol 3e-12
+    with chgtol 3e-14 saved 15 % of the iterations at -0.048 LSB, too close
+    to the limit to keep. The floored charges are those of the rectifier's
+    MOS diodes and chopper switches, which work at nA. trtol 20 gave
+    -0.25 LSB at tt.
+
+    The deck keeps the trapezoidal rule, reltol 1e-4, trtol 7 and the default
+    abstol and chgtol, and raises the maximum step to 100 ns: 115,409
+    iterations at tt, 0.70 of note 10.1, and at most -0.038 LSB at the four
+    points (doc/accuracy.md). One run alone took 203 s of CPU at tt, 169 s at
+    ss_cold and 176 s at ff_hot (``signoff sim``), and eight side by side at
+    tt took 228 to 253 s each. The 1.5 min is not met; the best accepted
+    figure is 3.4 min at tt.
+
+10.4 Block benches on a longer step
+    The comparator_offset bench runs 22 bisection passes of a 35 us frame at
+    reltol 1e-5. With a 100 ns maximum step in place of 20 ns it found the
+    same thresholds to the last bisection step at tt (seed 1), ss_cold and
+    ff_hot in 22 % less time. The detector bench with a 20 ns step in place
+    of 10 ns moved the offset by at most 1.1 uV and the code errors by
+    0.005 LSB at the three corners, in 15 to 20 % less time. Bypass in the
+    detector bench moved its offset by 4 uV and was left out.
+
+10.5 CHOP at CLK/4 tried and not adopted
+    The plan allows chopping at CLK/4, which halves the CHOP toggles. The
+    chain then needed 75 % of the iterations, but the detector's offset
+    moved from +0.26 to +0.40 mV at ff_hot (+0.445 to +0.456 mV at ss_cold),
+    past its ±0.3 mV, because the RC² passes four times more of a 400 kHz
+    chop residue than of an 800 kHz one (``detector``, schematic). CHOP stays
+    at CLK/2.

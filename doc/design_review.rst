@@ -411,3 +411,121 @@ injection, the comparator's storage window and its injection, the chopper's
 on-resistance at ss_cold when sized for it, the array's unit matching, the
 budget's arithmetic, the chopper drivers' current and the run time (chopping
 adds about 6 % to a chain run).
+
+6 Review of the landed specification
+------------------------------------
+
+The landed design was read again from a fresh clone and the chain was run
+where no row looks: at the crossings of the ranges with the C/V extracted,
+and with a second draw of ten mismatch seeds. Its findings and their status
+are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - At ff, 1.62 V, 85 C with passives low the chain reads +6, +3 and
+       +8 LSB at x = -0.5, 0 and +0.5, at the 8 LSB limit, and no row runs
+       the chain there.
+     - serious
+     - The chain at every crossing in ``make crossings`` with an aim of
+       ±3 LSB, and one chain run at ff_hot with the supply at 1.62 V and
+       x = +0.5 as an own CI row at 8 LSB.
+     - make crossings, own row
+     - Open. Neither is built yet.
+   * - V2
+     - At that crossing the whole error is in VDET, and the detector's
+       transfer is not a line there, so its two-level offset does not
+       describe its error at x = -0.5.
+     - serious
+     - The detector's error at every amplitude of the three test points
+       (error_*_lsb) within budget at every corner and crossing.
+     - detector error_*_lsb
+     - Open.
+   * - V3
+     - The half-wave loop has 35.5 degrees of phase margin at ss, 1.62 V,
+       -40 C with passives low.
+     - serious
+     - Rectifier phase margin of at least 45 degrees at every corner and
+       crossing.
+     - detector_loop in make crossings
+     - Open, listed in signoff/pending under crossings.
+   * - V4
+     - .ci/run needs 232 CPU-minutes, 85 % of it in 23 chain runs, so a
+       2-core machine may not land it in 120 minutes.
+     - serious
+     - CI at most 150 CPU-minutes, measured per bench; one chain run at most
+       1.5 minutes of one thread at tt.
+     - CI time record, datasheet section 11
+     - Open, see R11.
+   * - V5
+     - The chain deck's note put its numerical error at 0.007 LSB with the
+       LSB taken from ground, VREF/1024.
+     - moderate
+     - The LSB as (VREF - VCM)/1024, 0.373 mV at x = ±0.5.
+     - design notes 8.6
+     - Fixed. Note 8.6 gives 0.021 LSB for its 8 uV, and the chain deck's
+       settings are judged by the code-equivalent ratio (B2).
+
+7 Review of the plan beyond the specification
+---------------------------------------------
+
+The plan for the rest of the macro (ranges, simulation cost, drawing order,
+modes and figures of merit) was read before any of it was built. Its
+findings and their status are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - A budget of 200 CPU-minutes with 25 chain runs at 3 minutes leaves
+       too little for the 30-seed block benches, the flow and every
+       extraction, and counts no growth from drawn blocks.
+     - serious
+     - The budget is measured per bench, corner and seed, at most 150
+       CPU-minutes with an allowance per block still to be drawn, and the
+       chain deck's maximum step and tolerances are stated.
+     - datasheet section 11, benches/chain_settings.spice
+     - The budget table, its allowances and the stated settings are in
+       place. The budget itself is not met (R11).
+   * - B2
+     - A gate on VDET and VREF within 0.02 LSB of a tight run rejects even
+       the old deck, and counts twice an error that scales both voltages
+       alike.
+     - serious
+     - Gate on the code-equivalent ratio within 0.05 LSB of the tight run,
+       with the same code and VALID time, at tt, ss_cold and ff_hot.
+     - make accuracy, doc/accuracy.md
+     - Done. The chain deck is accepted at x = +0.5 at the three corners
+       and at x = -0.5 at ss_cold (design notes, 10.2 and 10.3).
+   * - B3
+     - Drawing the detector first would extract a block whose rows have no
+       room.
+     - serious
+     - The hold, the comparator and the array are drawn first, the detector
+       once it meets 50 degrees and ±0.2 mV on the schematic.
+     - drawing order of the plan
+     - Planned. No further block is drawn yet.
+   * - B4
+     - Code noise from the code's repeatability cannot see a sigma below
+       about 0.3 LSB, and noise sources between blocks would be ideal
+       sources.
+     - serious
+     - The code noise is an estimate from .noise of each block plus the
+       sampled kT/C of the array and C_H, and says so.
+     - datasheet figures of merit
+     - Planned for the datasheet's figures of merit. Not built yet.

@@ -23,6 +23,9 @@ def figures(raw_path, x, limit):
         "error_lsb": first.code - codes.ideal_code(x),
         "supply_ua": 1e6 * codes.mean_current(plot, ["vdda", "vddd"], release, first.time),
     }
+    ratio, _, _ = codes.code_ratio(plot)
+    result["ratio_lsb"] = ratio
+    result["valid_us"] = 1e6 * (first.time - release)
     settled = codes.first_within(found, x, limit)
     if settled is not None:
         result["wake_us"] = 1e6 * (settled.time - release)

@@ -78,6 +78,54 @@ def release_time(plot, pd="v(pd)"):
     return float(falls[0])
 
 
+def edges(plot, name, rising):
+    """Times at which a logic net crosses half of its own swing."""
+    wave = plot[name]
+    low, high = float(np.min(wave)), float(np.max(wave))
+    if high - low < 0.5:
+        raise RawError(f"{name} never switches")
+    return _crossings(plot["time"], wave, 0.5 * (low + high), rising)
+
+
+# The switch drives settle within 0.2 ns, and the top plate's release kicks
+# VDET by about 1 mV, so the voltages are read this long before each edge.
+LEAD = 1e-9
+
+
+def code_ratio(plot, vdet="v(xdut.vdet)", vref="v(xdut.vref)", vcm="v(vcm)",
+               top="v(xdut.tops_t)", strobe="v(xdut.cmpclk_t)", valid="v(valid)"):
+    """The first conversion's code before rounding, from the voltages that made it.
+
+    1024*(VDET - VCM)/(VREF - VCM), with VDET taken just before the top plate
+    is released after PD and VREF just before the last comparator strobe
+    ahead of VALID. Returns the ratio and the two times.
+    """
+    release = release_time(plot)
+    falls = edges(plot, top, rising=False)
+    falls = falls[falls > release]
+    if falls.size == 0:
+        raise RawError("the top plate is never released after PD")
+    sample = float(falls[0]) - LEAD
+
+    level = threshold(plot, [valid])
+    rises = _crossings(plot["time"], plot[valid], level, rising=True)
+    rises = rises[rises > sample]
+    if rises.size == 0:
+        raise RawError("no VALID after the top-plate release")
+    strobes = edges(plot, strobe, rising=True)
+    strobes = strobes[(strobes > sample) & (strobes < rises[0])]
+    if strobes.size == 0:
+        raise RawError("no comparator strobe between the sample and VALID")
+    decision = float(strobes[-1]) - LEAD
+
+    time = plot["time"]
+    held = np.interp(decision, time, plot[vref]) - np.interp(decision, time, plot[vcm])
+    if held <= 0.0:
+        raise RawError(f"VREF is not above VCM at the last decision ({held:.4g} V)")
+    sampled = np.interp(sample, time, plot[vdet]) - np.interp(sample, time, plot[vcm])
+    return float(FULL_SCALE * sampled / held), sample, decision
+
+
 def first_within(conversions_list, x, limit):
     """The first conversion whose error is within the limit, or None."""
     for conversion in conversions_list:

@@ -86,6 +86,35 @@ def test_no_settled_code_gives_no_wake_up():
 
 
 # ------------------------------------------------------------------------------
+# Code-equivalent ratio
+# ------------------------------------------------------------------------------
+# VDET - VCM is 0.1 V (0.3 V in ratio_low) only around the top-plate release
+# and VREF - VCM 0.4 V only around the last strobe, so a read at another edge,
+# without VCM or with the two swapped gives another figure.
+@pytest.mark.parametrize("name, ratio", [("known_code.raw", 256.0), ("ratio_low.raw", 768.0)])
+def test_known_ratio(name, ratio):
+    plot = read(CASES / name)[-1]
+    found, sample, decision = codes.code_ratio(plot)
+    assert found == pytest.approx(ratio, abs=1e-6)
+    # the synthetic edges cross half their swing 1 ns after they start
+    assert sample == pytest.approx(320e-6 - 26 * 625e-9 + 1e-9 - codes.LEAD, abs=0.1e-9)
+    assert decision == pytest.approx(320e-6 - 625e-9 + 1e-9 - codes.LEAD, abs=0.1e-9)
+
+
+def test_ratio_of_the_first_frame():
+    assert chain.figures(CASES / "late_settle.raw", x=0.5, limit=3.0)["ratio_lsb"] == pytest.approx(256.0, abs=1e-6)
+
+
+def test_valid_time():
+    assert chain.figures(CASES / "late_settle.raw", x=0.5, limit=3.0)["valid_us"] == pytest.approx(311.0, abs=0.01)
+
+
+def test_ratio_needs_the_top_plate():
+    with pytest.raises(RawError):
+        chain.figures(CASES / "no_top_plate.raw", x=0.5, limit=3.0)
+
+
+# ------------------------------------------------------------------------------
 # Broken input
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw"])
@@ -94,7 +123,7 @@ def test_broken_raw_is_refused(name):
         read(CASES / name)
 
 
-@pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw", "missing.raw"])
+@pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw", "missing.raw", "no_top_plate.raw"])
 def test_broken_raw_fails_the_command(name):
     run = subprocess.run([sys.executable, "-m", "orodic.chain", str(CASES / name), "--x", "0.5", "--limit", "3"],
                          cwd=ROOT, capture_output=True, text=True)

@@ -4,6 +4,8 @@
 # ==============================================================================
 """Writes the raw files in this folder. The tests run it at the start of every session."""
 
+import os
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +13,10 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 VDD = 1.8
 EDGE = 2e-9
-NAMES = ["time", "v(pd)", "v(valid)"] + [f"v(code{bit})" for bit in range(10)] + ["i(vdda)", "i(vddd)"]
+CLOCK = 625e-9
+VCM = 0.9
+NAMES = (["time", "v(pd)", "v(valid)"] + [f"v(code{bit})" for bit in range(10)] + ["i(vdda)", "i(vddd)"]
+         + ["v(vcm)", "v(xdut.vdet)", "v(xdut.vref)", "v(xdut.tops_t)", "v(xdut.cmpclk_t)"])
 
 
 def _step_wave(times, levels, grid):
@@ -23,13 +28,28 @@ def _step_wave(times, levels, grid):
     return wave
 
 
+def _frame_times(start):
+    """Top-plate release, its return and the ten comparator strobes of the frame whose VALID rises at start."""
+    release = start - 26 * CLOCK
+    strobes = [start - (19 - 2 * bit) * CLOCK for bit in range(10)]
+    return release, start + CLOCK, strobes
+
+
 def waveforms(codes, valid_times, pd_fall=9e-6, pd_rise=330e-6, stop=335e-6,
-              vdda_ua=50.0, vddd_ua=2.0):
-    """PD release, then each code driven while VALID is high, with other codes around it."""
+              vdda_ua=50.0, vddd_ua=2.0, sampled=0.1, held=0.4):
+    """PD release, then each code driven while VALID is high, with other codes around it.
+
+    VDET - VCM is the sampled level only around the top-plate release, and
+    VREF - VCM the held level only around the last strobe, so a read at any
+    other edge gives another ratio.
+    """
     marks = {0.0, stop, pd_fall, pd_fall + EDGE, pd_rise, pd_rise + EDGE}
     for start in valid_times:
         for offset in (-100e-9, 0.0, 625e-9, 725e-9):
             marks.update({start + offset, start + offset + EDGE})
+        release, back, strobes = _frame_times(start)
+        for moment in [release, back] + strobes + [moment + CLOCK / 2 for moment in strobes]:
+            marks.update({moment - 300e-9, moment, moment + EDGE, moment + 300e-9})
     grid = np.array(sorted(marks))
     grid = np.union1d(grid, np.linspace(0.0, stop, 120))
 
@@ -52,32 +72,131 @@ def waveforms(codes, valid_times, pd_fall=9e-6, pd_rise=330e-6, stop=335e-6,
 
     data["i(vdda)"] = np.full_like(grid, -vdda_ua * 1e-6)
     data["i(vddd)"] = np.full_like(grid, -vddd_ua * 1e-6)
+
+    # The top plate sits on VCM (switch drive high) except from its release to
+    # the next frame; the strobe pulses last half a clock.
+    top_edges, top_levels, strobe_edges, strobe_levels = [], [VDD], [], [0.0]
+    detector_edges, detector_levels, reference_edges, reference_levels = [], [VCM + 0.2], [], [VCM + 0.5]
+    for start in valid_times:
+        release, back, strobes = _frame_times(start)
+        top_edges += [release, back]
+        top_levels += [0.0, VDD]
+        for moment in strobes:
+            strobe_edges += [moment, moment + CLOCK / 2]
+            strobe_levels += [VDD, 0.0]
+        detector_edges += [release - 300e-9, release + 300e-9]
+        detector_levels += [VCM + sampled, VCM + 0.38]
+        reference_edges += [strobes[-1] - 300e-9, strobes[-1] + 300e-9]
+        reference_levels += [VCM + held, VCM + 0.2]
+    data["v(vcm)"] = np.full_like(grid, VCM)
+    data["v(xdut.tops_t)"] = _step_wave(top_edges, top_levels, grid)
+    data["v(xdut.cmpclk_t)"] = _step_wave(strobe_edges, strobe_levels, grid)
+    data["v(xdut.vdet)"] = _step_wave(detector_edges, detector_levels, grid)
+    data["v(xdut.vref)"] = _step_wave(reference_edges, reference_levels, grid)
     return data
 
 
-def header(title, points, binary):
+def header(title, points, binary, names=NAMES):
     lines = [f"Title: {title}", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(NAMES)}", f"No. Points: {points}", "Variables:"]
-    for index, name in enumerate(NAMES):
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    for index, name in enumerate(names):
         kind = "time" if name == "time" else ("current" if name.startswith("i(") else "voltage")
         lines.append(f"\t{index}\t{name}\t{kind}")
     lines.append("Binary:" if binary else "Values:")
     return "\n".join(lines) + "\n"
 
 
-def write_ascii(path, title, data):
+def write_ascii(path, title, data, names=NAMES):
     points = len(data["time"])
     body = []
     for point in range(points):
-        body.append(f" {point}\t{data[NAMES[0]][point]:.15e}")
-        body += [f"\t{data[name][point]:.15e}" for name in NAMES[1:]]
-    path.write_text(header(title, points, binary=False) + "\n".join(body) + "\n")
+        body.append(f" {point}\t{data[names[0]][point]:.15e}")
+        body += [f"\t{data[name][point]:.15e}" for name in names[1:]]
+    path.write_text(header(title, points, binary=False, names=names) + "\n".join(body) + "\n")
 
 
 def write_binary(path, title, data):
     points = len(data["time"])
     table = np.column_stack([data[name] for name in NAMES]).astype("<f8")
     path.write_bytes(header(title, points, binary=True).encode() + table.tobytes())
+
+
+# ------------------------------------------------------------------------------
+# Tables of the accuracy run
+# ------------------------------------------------------------------------------
+ACCURACY_POINTS = {
+    "tt x=0.5": (256, 317.252, 256.210, 256.180),
+    "ss_cold x=0.5": (257, 317.254, 256.520, 256.561),
+    "ff_hot x=0.5": (256, 317.250, 255.902, 255.871),
+    "ss_cold x=-0.5": (769, 317.254, 768.640, 768.603),
+}
+
+
+def accuracy_rows(points, valid_shift=None, code_shift=None):
+    """Rows of spec/values.csv as the accuracy run writes them; the tight deck's VALID and code may be shifted."""
+    rows = ["row,where,value,unit,netlist"]
+    for where, (code, valid, fast, tight) in points.items():
+        end = "high" if "x=0.5" in where else "low"
+        shift = (valid_shift or {}).get(where, 0.0)
+        step = (code_shift or {}).get(where, 0)
+        for bench, ratio, valid_time, found in (("chain", fast, valid, code), ("chain_tight", tight, valid + shift, code + step)):
+            rows.append(f"{bench}_code_{end},{where},{found},,schematic")
+            rows.append(f"{bench}_valid_{end},{where},{valid_time},us,schematic")
+            rows.append(f"{bench}_ratio_{end},{where},{ratio},LSB,schematic")
+    return rows
+
+
+def write_accuracy_cases():
+    (HERE / "accuracy_accepted.csv").write_text("\n".join(accuracy_rows(ACCURACY_POINTS)) + "\n")
+
+    # One point off in each direction by ratio, one by a code and one by a clock edge
+    for name, where, change in (("ratio_above", "tt x=0.5", (256, 317.252, 256.240, 256.180)),
+                                ("ratio_below", "ss_cold x=-0.5", (769, 317.254, 768.540, 768.603))):
+        points = dict(ACCURACY_POINTS, **{where: change})
+        (HERE / f"accuracy_{name}.csv").write_text("\n".join(accuracy_rows(points)) + "\n")
+    other_code = accuracy_rows(ACCURACY_POINTS, code_shift={"ff_hot x=0.5": 1})
+    (HERE / "accuracy_code.csv").write_text("\n".join(other_code) + "\n")
+    late = accuracy_rows(ACCURACY_POINTS, valid_shift={"ss_cold x=0.5": 0.625})
+    (HERE / "accuracy_valid.csv").write_text("\n".join(late) + "\n")
+
+    rows = accuracy_rows(ACCURACY_POINTS)
+    (HERE / "accuracy_missing.csv").write_text("\n".join(row for row in rows if not row.startswith("chain_tight_ratio_low")) + "\n")
+    rows[3] = rows[3].replace("256.21", "2#6.21")
+    (HERE / "accuracy_garbled.csv").write_text("\n".join(rows) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Run folders of a sign-off run, with timed logs
+# ------------------------------------------------------------------------------
+def timed_step(folder, kind, start, seconds):
+    folder.mkdir(parents=True, exist_ok=True)
+    command, log = folder / f"{kind}.log.cmd", folder / f"{kind}.log"
+    command.write_text(f"{kind}\n")
+    log.write_text(f"{kind} done\n")
+    os.utime(command, (start, start))
+    os.utime(log, (start + seconds, start + seconds))
+
+
+def write_runtime_cases():
+    start = 1.8e9
+    for name in ("runtime_run", "runtime_missing", "runtime_garbled"):
+        shutil.rmtree(HERE / name, ignore_errors=True)
+    run = HERE / "runtime_run" / "orodic"
+    # The seed takes longer than the nominal run at tt, the first x longer than
+    # the second at ss_cold, so the longest run is found in either order.
+    timed_step(run / "spec" / "chain" / "tt_x_0.5", "run", start, 120.0)
+    timed_step(run / "spec" / "chain" / "tt_x_0.5", "post", start + 120.0, 1.0)
+    timed_step(run / "spec" / "chain" / "tt_x_0.5_sample_1", "run", start, 150.0)
+    timed_step(run / "spec" / "chain" / "ss_cold_x_-0.5", "run", start, 200.0)
+    timed_step(run / "spec" / "chain" / "ss_cold_x_0.5", "run", start, 100.0)
+    timed_step(run / "spec" / "detector" / "tt", "run", start, 30.0)
+    timed_step(run / "cells" / "cv", "extract", start, 6.0)
+
+    missing = HERE / "runtime_missing" / "orodic" / "spec" / "chain" / "tt_x_0.5"
+    timed_step(missing, "run", start, 120.0)
+    (missing / "run.log").unlink()
+    garbled = HERE / "runtime_garbled" / "orodic" / "spec" / "chain" / "tt_x_0.5"
+    timed_step(garbled, "run", start, -5.0)
 
 
 def main():
@@ -87,9 +206,16 @@ def main():
     write_ascii(HERE / "late_settle.raw", note, waveforms([300, 257], [320e-6, 640e-6], pd_rise=650e-6, stop=655e-6))
     write_ascii(HERE / "early_settle.raw", note, waveforms([257, 300], [320e-6, 640e-6], pd_rise=650e-6, stop=655e-6))
     write_binary(HERE / "known_code_binary.raw", note, waveforms([257], [320e-6]))
+    write_ascii(HERE / "ratio_low.raw", note, waveforms([769], [320e-6], sampled=0.3, held=0.4))
+
+    without_top = [name for name in NAMES if name != "v(xdut.tops_t)"]
+    write_ascii(HERE / "no_top_plate.raw", note, waveforms([257], [320e-6]), without_top)
 
     whole = (HERE / "known_code_binary.raw").read_bytes()
     (HERE / "truncated.raw").write_bytes(whole[: len(whole) - 1000])
+
+    write_accuracy_cases()
+    write_runtime_cases()
 
     text = (HERE / "known_code.raw").read_text().splitlines()
     middle = len(text) // 2

@@ -21,15 +21,18 @@ detector's ripple is the same fraction of both voltages and cancels too. The
 macro runs from 1.62 to 1.98 V and from -40 to 85 C on 1.8 V devices, with no
 trim.
 
-Every figure in this datasheet names its source. Unless a section says
-otherwise it comes from the sign-off run of 2026-12-23
-(``make signoff``, that is ``signoff run signoff/orodic.toml`` and
-``signoff run signoff/cv.toml``, run by ``.ci/run`` on a fresh clone of
-commit b4438ae), with every analog block as transistors, the
-C/V converter simulated from its extracted layout and the other blocks from
-their schematics, and the controller's RTL in Icarus through d_cosim. The
-corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and
-ff_hot (ff, 1.98 V, 85 C, passives low).
+Every figure in this datasheet names its source. Two sign-off runs are
+quoted, each ``make signoff`` (``signoff run signoff/orodic.toml`` and
+``signoff run signoff/cv.toml``) run by ``.ci/run`` on a fresh clone: that of
+commit a020928 (2026-12-24) for sections 4, 4.1, 4.2 and 11, and that of
+commit b4438ae (2026-12-23) for every other section. The circuit is the same
+in both. Between them the chain deck and two block benches moved to longer
+time steps, which section 11 and the design notes (10.3 and 10.4) quantify.
+Both runs simulate every analog block as transistors, the C/V converter from
+its extracted layout and the other blocks from their schematics, and the
+controller's RTL in Icarus through d_cosim. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C,
+passives low).
 
 2 Pins
 ------
@@ -102,264 +105,19 @@ count 0, and codes then repeat every 320 us.
 ----------------------------
 
 The following table gives the rows of the specification and of the blocks
-with their least, typical and greatest figures over the corners of each row.
-Typical is tt. A row that the specification states at one corner has that
-corner alone. The source names the netlist: the schematic, with the C/V
-converter from its extracted layout wherever the bench holds it, the model, or
-the controller's RTL and netlists.
+with their least, typical and greatest figures over the corners of each row,
+from the sign-off run of commit a020928. Typical is tt, and a range where tt
+has several test points. A row that the specification states at one corner
+has that corner alone. The status is the sign-off tool's. Its "schematic"
+means that not every block is drawn: the C/V converter is simulated from its
+extracted layout wherever a bench holds it and the other blocks from their
+schematics. The controller's rows come from its RTL, its netlist and the
+routed flow.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 12 10 12 10 6 14
-
-   * - Row
-     - Limit
-     - Least
-     - Typical
-     - Greatest
-     - Unit
-     - Source
-   * - Transfer error on transistors at typical, each test point
-     - ±3
-     - 0
-     - 0
-     - 0
-     - LSB
-     - schematic, extracted C/V
-   * - Transfer error with the extracted C/V converter, every corner
-     - ±8
-     - -1
-     - 0
-     - 1
-     - LSB
-     - schematic, extracted C/V
-   * - Transfer error at tt with PD released early in its permitted clock period
-     - ±3
-     - 0
-     - 0
-     - 0
-     - LSB
-     - schematic, extracted C/V
-   * - Power-down release to the first code within the corner's transfer limit
-     - <= 500
-     - 317.3
-     - 317.3
-     - 317.3
-     - us
-     - schematic, extracted C/V
-   * - Active supply current, probe source excluded
-     - <= 120
-     - 75.3
-     - 75.3 to 75.4
-     - 75.4
-     - uA
-     - schematic, extracted C/V
-   * - Power-down current of the analog blocks
-     - <= 100
-     - 21.9
-     - -
-     - 21.9
-     - nA
-     - schematic, extracted C/V
-   * - C/V loop phase margin with sensor and parasitics, both phases
-     - >= 55
-     - 62.3
-     - 66.3
-     - 71
-     - deg
-     - extracted C/V
-   * - C/V op-amp gain-bandwidth product
-     - >= 9
-     - 9.64
-     - 9.64
-     - 9.64
-     - MHz
-     - extracted C/V
-   * - Rectifier op-amp loop phase margins, diode conducting
-     - >= 45
-     - 47.9
-     - 52.6
-     - 52.6
-     - deg
-     - schematic
-   * - Reference buffer loop phase margin with the DAC load
-     - >= 55
-     - 72.9
-     - 75.4
-     - 75.4
-     - deg
-     - schematic
-   * - Buffer loop phase margin in track, unity gain, both levels
-     - >= 55
-     - 80.3
-     - 92.8
-     - 92.8
-     - deg
-     - schematic
-   * - Buffer loop phase margin in hold, closed around C_H, both levels
-     - >= 55
-     - 72.9
-     - 75.4
-     - 75.4
-     - deg
-     - schematic
-   * - Bias start-up from power-down release and from a supply ramp
-     - <= 20
-     - 7.23
-     - 8.6
-     - 10.8
-     - us
-     - schematic
-   * - Bias output current after PD release and after a supply ramp, lower of the two
-     - >= 1
-     - 1.53
-     - 2.02
-     - 2.64
-     - uA
-     - schematic
-   * - Bias output current after PD release and after a supply ramp, higher of the two
-     - <= 3.5
-     - 1.53
-     - 2.02
-     - 2.64
-     - uA
-     - schematic
-   * - Detector offset at VDET, intercept of the 0.1 V and 0.4 V levels
-     - ±0.3
-     - -0.0821
-     - -0.0821
-     - 0.445
-     - mV
-     - schematic
-   * - Detector gain error against 1.5 times the mean of the rectified input
-     - ±5
-     - -1.32
-     - -1.06
-     - -1.06
-     - %
-     - schematic
-   * - Hold step of VREF against the tracked VDET, worse of 0.95 and 1.28 V
-     - <= 0.1
-     - 0.0192
-     - 0.0207
-     - 0.0336
-     - mV
-     - schematic
-   * - VREF droop over the 250 clocks from the hold to the last decision
-     - <= 0.1
-     - 0.000782
-     - 0.000782
-     - 0.0247
-     - mV
-     - schematic
-   * - VREF error one clock after the array's MSB step
-     - <= 0.1
-     - 0.0003
-     - 0.0003
-     - 0.00151
-     - mV
-     - schematic
-   * - Comparator decision time at 0.1 LSB after an overdrive of the other sign
-     - <= 100
-     - 1.05
-     - 1.16
-     - 2.07
-     - ns
-     - schematic
-   * - Wrong comparator decisions at 0.1 LSB, ten each way
-     - <= 0
-     - 0
-     - 0
-     - 0
-     - -
-     - schematic
-   * - Mismatch sigma of the detector offset at VDET
-     - <= 0.5
-     - 0.418
-     - 0.418
-     - 0.418
-     - mV
-     - schematic
-   * - Mismatch sigma of the hold and buffer offset at VREF, worse of 0.95 and 1.28 V
-     - <= 0.5
-     - 0.00443
-     - 0.00443
-     - 0.00443
-     - mV
-     - schematic
-   * - Mismatch sigma of the comparator offset, with the array in its sequence
-     - <= 0.25
-     - 0.0882
-     - 0.0882
-     - 0.0882
-     - mV
-     - schematic
-   * - Mismatch sigma of transfer error at x = +0.5 (3-sigma at most 6 LSB) (stretch)
-     - <= 2
-     - 1.42
-     - 1.42
-     - 1.42
-     - LSB
-     - schematic, extracted C/V
-   * - Mismatch sigma of transfer error at x = -0.5 (3-sigma at most 6 LSB) (stretch), make records
-     - <= 2
-     - 0.422
-     - 0.422
-     - 0.422
-     - LSB
-     - schematic, extracted C/V
-   * - Model code against transistor code at typical, each test point
-     - ±2
-     - 0
-     - 0
-     - 0
-     - LSB
-     - model; schematic, extracted C/V
-   * - Nonlinearity on the model over 33 values of x, extracted C/V (stretch)
-     - <= 1
-     - 0.0514
-     - 0.0514
-     - 0.224
-     - LSB
-     - model, extracted C/V
-   * - Self-checking bench of the control logic around the model
-     - <= 0
-     - 0
-     - 0
-     - 0
-     - -
-     - RTL and Yosys netlist
-   * - Outputs unknown after reset in Icarus
-     - <= 0
-     - 0
-     - 0
-     - 0
-     - -
-     - RTL and Yosys netlist
-   * - Setup slack of the routed logic, slow and fast corners, 5% derate
-     - >= 0
-     - 12.7
-     - 12.7
-     - 12.7
-     - ns
-     - routed controller
-   * - Hold slack of the routed logic, slow and fast corners, 5% derate
-     - >= 0
-     - 0.122
-     - 0.122
-     - 0.122
-     - ns
-     - routed controller
-   * - Routing, antenna and DRC violations of the routed logic
-     - <= 0
-     - 0
-     - 0
-     - 0
-     - -
-     - routed controller
+.. include:: rows.rst
 
 The detector's offset misses its ±0.3 mV at ss_cold. It stands in
-``signoff/pending`` with its two recorded attempts, and section 11 gives the
+``signoff/pending`` with its two recorded attempts, and section 12 gives the
 crossings of the ranges.
 
 4.1 Transfer error
@@ -367,7 +125,8 @@ crossings of the ranges.
 
 The transfer error is the first code after power-down release less
 1024·C1/(C1+C2), with C1 = 3 pF/(1+x) and C2 = 3 pF/(1-x). The following
-table gives it from the ``chain`` bench of the sign-off run.
+table gives it from the ``chain`` bench of the sign-off run of a020928, which
+reads the same codes as that of b4438ae.
 
 ========= =========== =========== ===========
 Corner    x = -0.5    x = 0       x = +0.5
@@ -379,9 +138,9 @@ ff_hot    -1 LSB      -1 LSB      +0 LSB
 
 The figure shows the transfer error against x from the model over 33 values
 of x (``model_sweep``, with the block parameters of each corner from the
-same sign-off run and the extracted C/V), as the model's codes (steps) and
-its unquantised code (lines), with the transistor points of the ``chain``
-bench as circles. It is made by ``doc/plots/make_plots.py``.
+sign-off run of b4438ae and the extracted C/V), as the model's codes (steps)
+and its unquantised code (lines), with the transistor points of the
+``chain`` bench of that run as circles. It is made by ``doc/plots/make_plots.py``.
 
 .. image:: plots/transfer_error.png
 
@@ -389,20 +148,21 @@ The model's nonlinearity is the largest distance of its unquantised code from
 the straight line through its values at x = -0.5 and +0.5, in LSB, so that
 gain and offset are removed. It is 0.051 LSB at tt, 0.224 LSB at ss_cold and
 0.113 LSB at ff_hot (``model_sweep``, stretch row model_linearity, limit 1
-LSB). Over the 33 points the model's code differs from the ideal by at most 0
+LSB, the same in both runs). Over the 33 points the model's code differs from the ideal by at most 0
 LSB at tt and 1 LSB at ss_cold and ff_hot.
 
 4.2 Mismatch
 ~~~~~~~~~~~~
 
 Over ten fixed mismatch seeds at tt the chain's transfer error has a sigma of
-1.42 LSB at x = +0.5 (row mismatch_spread, stretch, limit 2 LSB) and 0.42 LSB
-at x = -0.5 (row mismatch_spread_low, run by ``make records``,
+1.32 LSB at x = +0.5 (row mismatch_spread, stretch, limit 2 LSB; 1.42 LSB in
+the run of b4438ae with the earlier chain deck) and 0.42 LSB at x = -0.5 (row
+mismatch_spread_low, run by ``make records`` on b4438ae's deck,
 doc/records.md). The block offsets' sigmas over 30 fixed seeds are 0.418 mV
 for the detector, 0.0044 mV for the hold and 0.088 mV for the comparator,
 against budgets of 0.5, 0.5 and 0.25 mV (section 5.5). The figure sets the
 model's transfer error over 1,000 draws of those offsets (doc/records.md)
-beside the chain's ten seeds at each end.
+beside the chain's ten seeds at each end, all from the runs of b4438ae.
 
 .. image:: plots/mismatch.png
 
@@ -481,7 +241,7 @@ test points (0.1/0.4, 0.15/0.3 and 0.3/0.4 V).
 The chopped op-amps' residual input-referred offset exceeds 0.03 mV at ss_cold
 and ff_hot, so by the offset-scheme review the detector is to move to the
 per-frame auto-zero of ORODIC architecture, section 4, which stores the second
-stage's share too and is reviewed again before its circuit (section 11).
+stage's share too and is reviewed again before its circuit (section 12).
 
 5.2 Comparator
 ~~~~~~~~~~~~~~
@@ -721,13 +481,83 @@ signoff/cv.toml`` (extracted). Both are made by ``doc/plots/make_plots.py``.
 
 .. image:: plots/cv_loop_gain.png
 
-11 Open items
+11 Verification run time
+------------------------
+
+CI runs ``.ci/run`` on a machine that may have only 2 cores and gets 120
+minutes there, so its budget is 150 CPU-minutes (user plus system time). On a
+fresh clone of commit a020928 with an empty HOME it took 216.9 CPU-minutes and
+29.0 minutes of wall time on 8 cores (``/usr/bin/time -v bash .ci/run``,
+2026-12-24), against 232 CPU-minutes for b4438ae on the machine of that run.
+The budget is not met (section 12).
+
+The following table gives that run's CPU time by bench, from the time stamps
+of each run's command and log files in ``build/signoff`` (``make runtime``,
+which writes every bench, corner and seed into doc/runtime.md). A run is one
+ngspice process on one thread, so its wall time is its CPU time. The model
+benches run a few processes at once, so their figures are wall time and a
+little under their CPU time.
+
+=============================================== ====== ========== ===========
+Bench and corners                               Runs   CPU-min    Per run
+=============================================== ====== ========== ===========
+chain, tt: three test points and ten seeds      13     56.8       4.4
+chain, ss_cold and ff_hot, three test points    6      22.0       3.7
+chain_early, tt                                 1      4.7        4.7
+model, tt: chain and five block benches         3      15.3       5.1
+model_sweep, three corners: five block benches  3      12.1       4.0
+comparator_offset, tt: 30 seeds                 30     40.8       1.36
+detector, 30 seeds and three corners            33     40.9       1.24
+detector, planted fault at three corners        3      2.9        0.97
+refhold, 30 seeds and three corners             33     11.0       0.33
+flow (several threads)                          1      6.3        6.3
+powerdown, ff_hot                               1      2.3        2.3
+Every other bench, extraction, DRC and LVS      31     3.8        -
+Total of the runs                               158    218.9      -
+=============================================== ====== ========== ===========
+
+One chain run at tt, x = +0.5, takes 3.4 minutes of one thread alone on an
+idle machine (203 s, ``signoff sim``), 2.8 minutes at ss_cold and 2.9 at
+ff_hot, and 3.8 to 4.2 minutes each with eight side by side. The deck of
+b4438ae took 5.3 minutes alone on the same machine. The faster deck keeps the
+circuit and the bench, and only its maximum step rose from 10 to 100 ns
+(benches/chain_settings.spice). Against a reference deck at tight tolerances
+it gives the same first code and VALID time, and the code-equivalent ratio
+within 0.038 LSB of the reference's 0.05 LSB at x = +0.5 at the three corners
+and at x = -0.5 at ss_cold (``make accuracy``, doc/accuracy.md). Three
+attempts at 1.5 minutes broke that limit (design notes, 10.3).
+
+Every block still to be drawn adds its extraction to every run that holds it.
+The C/V converter's extraction turned 19 MOSFETs into 64, a factor of 3.37,
+and MOSFET evaluation takes about 72 % of a run's CPU time (design notes,
+10.1). The following table gives the allowance of each block if its
+extraction grows as the C/V's did, as 72 % of the CPU time of each bench that
+holds the block, scaled by 2.37 times the block's share of that bench's
+MOSFETs. It is an estimate from device counts, not a simulation.
+
+=========== ========== ================================================ ============
+Block       MOSFETs    Benches that hold it                             Allowance
+=========== ========== ================================================ ============
+detector    314        chain, detector                                  +154 CPU-min
+sar_dac     61         chain, comparator_offset                         +56 CPU-min
+comparator  47         chain, comparator_offset, comparator             +44 CPU-min
+refhold     68         chain, refhold                                   +34 CPU-min
+bias        14         chain and every block bench                      +20 CPU-min
+=========== ========== ================================================ ============
+
+The allowances sum to about 308 CPU-minutes, twice the whole budget. At the
+C/V's growth, drawing the remaining blocks does not fit CI unless each block's
+extraction stays close to its schematic's device count (the detector and the
+array are already drawn as single units in their schematics, so their growth
+may well be smaller) or the benches that hold them become cheaper first.
+
+12 Open items
 -------------
 
-Two items stand in ``signoff/pending``, each with its best figure.
+Four items stand in ``signoff/pending``, each with its best figure.
 
-- The detector's systematic offset reads +0.445 mV at ss_cold against
-  ±0.3 mV, about 0.9 LSB at x = +0.5. Two attempts are recorded in the design
+- The detector's systematic offset reads +0.447 mV at ss_cold against
+  ±0.3 mV (+0.445 mV in the run of b4438ae), about 0.9 LSB at x = +0.5. Two attempts are recorded in the design
   notes (3.16 and 3.17). The chopped residue also exceeds 0.03 mV, so the next
   attempt is the per-frame auto-zero, which needs its own review before its
   circuit.
@@ -736,3 +566,10 @@ Two items stand in ``signoff/pending``, each with its best figure.
   and its half-wave loop has 35.5 degrees of phase margin at ss with passives
   low. The array's low-Vt switches leak 0.46 nA into VDET at ff, 1.62 V and
   85 C, which no row measures yet.
+- ``.ci/run`` takes 216.9 CPU-minutes against its budget of 150 (section 11).
+  The chain runs take 45 % of it and the 30-seed block benches of the
+  comparator and the detector 38 %.
+- One chain run takes 3.4 minutes of one thread at tt against the 1.5
+  minutes aimed at. Three recorded attempts cut the Newton iterations to
+  0.37 to 0.53 of the earlier deck's (148 s alone for the third) but broke
+  the accuracy limit against the reference deck (design notes, 10.3).

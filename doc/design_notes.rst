@@ -464,3 +464,13 @@ that each note names.
     past its ±0.3 mV, because the RC² passes four times more of a 400 kHz
     chop residue than of an 800 kHz one (``detector``, schematic). CHOP stays
     at CLK/2.
+
+10.6 CI over its CPU budget
+    ``.ci/run`` on a fresh clone of a020928 took 216.9 CPU-minutes against
+    150 (datasheet, section 11). The faster chain deck saved about a quarter
+    of the chain's share, but the chain still takes 45 % and the 30-seed
+    comparator_offset and detector benches take 38 %, and the 23 chain runs
+    alone need more than 90 CPU-minutes at 3.4 to 4.4 minutes each. Eight
+    chain runs side by side cost 1.19 times their time alone, so fewer
+    parallel jobs would not close the gap. It stays open in signoff/pending
+    as ci-time.

@@ -118,8 +118,11 @@ transistor cut. Figures are from the schematic and name their bench and corner.
        16 min of one thread, and the sign-off past the 120 min of CI. With
        the chain's own tolerance (design notes, 8.6) and the seeds at
        x = -0.5 in ``make records``, .ci/run on a fresh clone took 85 min
-       on 8 cores for b4438ae and 67 min for 028aedf, over the 30 min aimed
-       at.
+       on 8 cores for b4438ae and 67 min for 028aedf. The budget is now
+       150 CPU-minutes. With a 100 ns maximum step in the chain deck (design
+       notes, 10.3) one chain run takes 3.4 min of one thread at tt, and
+       .ci/run on a fresh clone of a020928 took 216.9 CPU-minutes and
+       29.0 min on 8 cores (datasheet, section 11), over the budget.
 
 2 Second review
 ---------------

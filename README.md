@@ -23,8 +23,8 @@ the shared C/V converter and detector cancel in the code. The macro runs from
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-23 (`make signoff`,
-run by `.ci/run` on a fresh clone of commit b4438ae), with every analog block as transistors,
+The figures below come from the sign-off run of 2026-12-24 (`make signoff`,
+run by `.ci/run` on a fresh clone of commit a020928), with every analog block as transistors,
 the C/V converter simulated from its extracted layout and the other blocks
 from their schematics, and the controller's RTL in Icarus through d_cosim.
 The datasheet (doc/datasheet.rst) gives every figure with its corner.
@@ -53,18 +53,21 @@ them).
 | Controller setup slack at 20 MHz, 5 % derate | 0 ns | 12.68 ns | slow | flow, routed |
 | Controller hold slack, 5 % derate | 0 ns | 0.122 ns | fast | flow, routed |
 | Routing, antenna and DRC violations | 0 | 0 | controller | flow, routed |
-| Mismatch sigma at x = +0.5 (stretch) | 2 LSB | 1.42 LSB | tt, 10 samples | chain |
-| Mismatch sigma at x = -0.5 (stretch, make records) | 2 LSB | 0.42 LSB | tt, 10 samples | chain |
-| Detector offset at VDET | ±0.3 mV | +0.445 mV, unmet | ss_cold | detector, schematic |
+| Mismatch sigma at x = +0.5 (stretch) | 2 LSB | 1.32 LSB | tt, 10 samples | chain |
+| Mismatch sigma at x = -0.5 (stretch, make records of b4438ae) | 2 LSB | 0.42 LSB | tt, 10 samples | chain |
+| Detector offset at VDET | ±0.3 mV | +0.447 mV, unmet | ss_cold | detector, schematic |
 
 The detector's offset at ss_cold and at the crossings of the ranges
-(doc/crossings.md) is open. Both stand in `signoff/pending` with their
-reasons. The whole of `.ci/run` took 85 min on 8 cores for commit b4438ae,
-beside two other simulations, and 67 min for commit 028aedf on an otherwise
-idle machine (fresh clones with an empty HOME, 2026-12-23 and 24), over the
-30 min aimed at: its 23 chain runs take
-about 15 min of one thread each on a full machine, close to half of all the
-simulation time, and the block benches' 30 mismatch seeds about a third.
+(doc/crossings.md) is open, and so is the CI time. All stand in
+`signoff/pending` with their reasons.
+
+The whole of `.ci/run` on a fresh clone of commit a020928 with an empty HOME
+took 216.9 CPU-minutes (user plus system time from `/usr/bin/time -v`) and
+29.0 minutes of wall time on 8 cores (2026-12-24), against a budget of 150
+CPU-minutes. The 23 chain runs take 45 % of it at 3.4 to 4.4 minutes of one
+thread each, and the 30-seed block benches of the comparator and the
+detector 38 %. Section 11 of the datasheet gives the budget by bench and
+doc/runtime.md every bench and corner.
 
 ## Use
 
@@ -84,13 +87,17 @@ All tests, the unit tests of the Python code and the whole sign-off run:
     make test
 
 The controller through the kit's OpenROAD flow alone (output in build/flow),
-the block benches at the crossings of the ranges, and the long records (the
+the block benches at the crossings of the ranges, the long records (the
 model's, which read the last sign-off run's offset sigmas, and the chain's ten
-mismatch seeds at x = -0.5) are make targets outside the test:
+mismatch seeds at x = -0.5), the chain deck against its tight reference
+(doc/accuracy.md) and the run time of the last sign-off run (doc/runtime.md)
+are make targets outside the test:
 
     make flow
     make crossings
     make records
+    make accuracy
+    make runtime
 
 ## Layout of the repository
 
@@ -103,8 +110,9 @@ mismatch seeds at x = -0.5) are make targets outside the test:
 | records/ | Records of the model and the chain outside CI, and the writer of doc/records.md |
 | layout/ | KLayout script that draws the C/V converter into build/gds |
 | benches/ | ngspice testbenches, the controller's d_cosim wrapper, and the controller's SystemVerilog testbenches in benches/logic |
-| orodic/ | Python code of the command benches (model, logic, flow) and the chain's figures |
+| orodic/ | Python code of the command benches (model, logic, flow), the chain's figures, the accuracy comparison and the run-time table |
 | signoff/ | Sign-off configurations, the specification's limits and the pending list |
 | crossings/ | Corners at the crossings of the ranges, and the writer of doc/crossings.md |
+| accuracy/ | Configuration that runs the chain deck beside its tight reference |
 | tests/ | Unit tests, their synthetic inputs and the planted faults |
-| doc/ | Datasheet, design review, design notes, records and their plots |
+| doc/ | Datasheet, design review, design notes, records, their plots and the generator of the datasheet's rows table |

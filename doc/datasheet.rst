@@ -489,7 +489,9 @@ minutes there, so its budget is 150 CPU-minutes (user plus system time). On a
 fresh clone of commit a020928 with an empty HOME it took 216.9 CPU-minutes and
 29.0 minutes of wall time on 8 cores (``/usr/bin/time -v bash .ci/run``,
 2026-12-24), against 232 CPU-minutes for b4438ae on the machine of that run.
-The budget is not met (section 12).
+A second fresh clone, of commit 517a0d5, which changes only documents, took
+239.4 CPU-minutes and 32.3 minutes, so the figure varies by about 10 % from
+run to run on this machine. The budget is not met (section 12).
 
 The following table gives that run's CPU time by bench, from the time stamps
 of each run's command and log files in ``build/signoff`` (``make runtime``,

@@ -64,7 +64,9 @@ The detector's offset at ss_cold and at the crossings of the ranges
 The whole of `.ci/run` on a fresh clone of commit a020928 with an empty HOME
 took 216.9 CPU-minutes (user plus system time from `/usr/bin/time -v`) and
 29.0 minutes of wall time on 8 cores (2026-12-24), against a budget of 150
-CPU-minutes. The 23 chain runs take 45 % of it at 3.4 to 4.4 minutes of one
+CPU-minutes. A second fresh clone, of commit 517a0d5, which changes only
+documents and the pending list, took 239.4 CPU-minutes and 32.3 minutes, so
+the figure varies by about 10 % from run to run on this machine. The 23 chain runs take 45 % of it at 3.4 to 4.4 minutes of one
 thread each, and the 30-seed block benches of the comparator and the
 detector 38 %. Section 11 of the datasheet gives the budget by bench and
 doc/runtime.md every bench and corner.

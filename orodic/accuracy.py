@@ -44,8 +44,8 @@ class Point:
                 and abs(self.ratio_difference) <= RATIO_LSB)
 
 
-def read_values(path):
-    """Figures of both decks by point, from the spec/values.csv of a run."""
+def read_table(path, names):
+    """Values of the named rows by point and row, from the spec/values.csv of a run."""
     path = Path(path)
     if not path.is_file():
         raise AccuracyError(f"{path}: no such table")
@@ -54,23 +54,32 @@ def read_values(path):
     if not rows:
         raise AccuracyError(f"{path}: empty table")
 
-    wanted = {f"{bench}_{short}_{end}": (bench, short)
-              for bench in BENCHES for short in FIGURES for end in ENDS}
     found = {}
     for row in rows:
-        if row.get("row") not in wanted:
+        if row.get("row") not in names:
             continue
-        bench, short = wanted[row["row"]]
         try:
             value = float(row["value"])
         except (TypeError, ValueError):
             raise AccuracyError(f"{path}: {row['row']} at {row.get('where')} has no number: {row.get('value')!r}") from None
         if not math.isfinite(value):
             raise AccuracyError(f"{path}: {row['row']} at {row['where']} is {value}")
-        point = found.setdefault(row["where"], {bench: {} for bench in BENCHES})
-        point[bench][short] = value
+        found.setdefault(row["where"], {})[row["row"]] = value
     if not found:
         raise AccuracyError(f"{path}: none of the comparison's rows is in the table")
+    return found
+
+
+def read_values(path):
+    """Figures of both decks by point, from the spec/values.csv of a run."""
+    wanted = {f"{bench}_{short}_{end}": (bench, short)
+              for bench in BENCHES for short in FIGURES for end in ENDS}
+    found = {}
+    for where, values in read_table(path, wanted).items():
+        point = found.setdefault(where, {bench: {} for bench in BENCHES})
+        for name, value in values.items():
+            bench, short = wanted[name]
+            point[bench][short] = value
     return found
 
 

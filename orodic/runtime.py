@@ -9,6 +9,8 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+from orodic.fold import FoldError, counts
+
 # A bench's run folder of signoff, spec/BENCH/WHERE: CORNER, CORNER_x_X, each
 # with _sample_N for a seed
 WHERE = re.compile(r"^(?P<corner>[a-z][a-z0-9_]*?)(?:_x_(?P<x>-?[0-9.]+))?(?:_sample_(?P<sample>\d+))?$")
@@ -86,16 +88,32 @@ def markdown(rows):
     return "\n".join(lines)
 
 
+def devices(netlists):
+    """MOSFETs of each drawn block as Magic extracts them and as they are simulated."""
+    lines = ["Every drawn block is simulated from its extraction folded by orodic/fold.py,",
+             "which gives the following MOSFET counts.", "",
+             "| Block | MOSFETs extracted | MOSFETs simulated |", "|---|---|---|"]
+    for netlist in netlists:
+        before, after = counts(netlist)
+        lines.append(f"| {Path(netlist).stem} | {before} | {after} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m orodic.runtime")
     parser.add_argument("folders", nargs="+", help="output folders of signoff run (build/signoff/NAME)")
+    parser.add_argument("--folded", nargs="*", default=[], help="folded netlists of the drawn blocks")
     options = parser.parse_args(argv)
     try:
         found = [step for folder in options.folders for step in steps(folder)]
-    except (TimingError, OSError) as error:
+        blocks = devices(options.folded) if options.folded else ""
+    except (TimingError, FoldError, OSError) as error:
         print(f"runtime: {error}", file=sys.stderr)
         return 1
     print(markdown(summary(found)))
+    if blocks:
+        print()
+        print(blocks)
     return 0
 
 

@@ -60,3 +60,20 @@ def test_command_fails_on_a_missing_log():
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
     assert "runtime:" in run.stderr
+
+
+def test_command_counts_the_folded_devices(tmp_path):
+    folded = tmp_path / "pair.spice"
+    subprocess.run([sys.executable, "-m", "orodic.fold", str(CASES / "fold_fingers.spice"), str(folded)],
+                   cwd=ROOT, check=True, capture_output=True)
+    run = subprocess.run([sys.executable, "-m", "orodic.runtime", str(CASES / "runtime_run" / "orodic"),
+                          "--folded", str(folded)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "| pair | 10 | 5 |" in run.stdout
+
+
+def test_command_fails_on_an_unfolded_netlist():
+    run = subprocess.run([sys.executable, "-m", "orodic.runtime", str(CASES / "runtime_run" / "orodic"),
+                          "--folded", str(CASES / "fold_fingers.spice")], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "runtime:" in run.stderr

@@ -165,6 +165,48 @@ def write_accuracy_cases():
     (HERE / "accuracy_garbled.csv").write_text("\n".join(rows) + "\n")
 
 
+
+# ------------------------------------------------------------------------------
+# Tables of the two runs of the fold comparison
+# ------------------------------------------------------------------------------
+FOLD_LOOP = {"tt": (66.297, 9.6377), "ss_cold": (71.006, 8.1611), "ff_hot": (62.284, 11.867)}
+FOLD_CHAIN = {"tt x=0.5": (256, 317.252, 256.210), "ss_cold x=0.5": (256, 317.249, 256.650),
+              "ff_hot x=0.5": (256, 317.255, 255.900), "ss_cold x=-0.5": (768, 317.249, 768.420)}
+
+
+def fold_rows(loop, chain):
+    """Rows of spec/values.csv as a run of fold/fold.toml writes them."""
+    rows = ["row,where,value,unit,netlist"]
+    for corner, (phase, gbw) in loop.items():
+        rows.append(f"cv_phase_margin,{corner},{phase},deg,layout")
+        rows.append(f"cv_gain_bandwidth,{corner},{gbw},MHz,layout")
+    for where, (code, valid, ratio) in chain.items():
+        end = "high" if "x=0.5" in where else "low"
+        rows.append(f"chain_code_{end},{where},{code},,layout")
+        rows.append(f"chain_valid_{end},{where},{valid},us,layout")
+        rows.append(f"chain_ratio_{end},{where},{ratio},LSB,layout")
+    return "\n".join(rows) + "\n"
+
+
+def write_fold_cases():
+    (HERE / "fold_magic.csv").write_text(fold_rows(FOLD_LOOP, FOLD_CHAIN))
+
+    # Within every bound, then one figure past each bound, each in its own table
+    near = dict(FOLD_LOOP, ss_cold=(70.842, 8.2176))
+    (HERE / "fold_accepted.csv").write_text(fold_rows(near, dict(FOLD_CHAIN, **{"tt x=0.5": (256, 317.253, 256.170)})))
+    for name, loop, chain in (
+            ("phase", dict(FOLD_LOOP, ff_hot=(62.034, 11.867)), FOLD_CHAIN),
+            ("gbw", dict(FOLD_LOOP, tt=(66.297, 9.5306)), FOLD_CHAIN),
+            ("ratio", FOLD_LOOP, dict(FOLD_CHAIN, **{"ss_cold x=-0.5": (768, 317.249, 768.480)})),
+            ("code", FOLD_LOOP, dict(FOLD_CHAIN, **{"ff_hot x=0.5": (257, 317.255, 255.900)}))):
+        (HERE / f"fold_{name}.csv").write_text(fold_rows(loop, chain))
+
+    rows = fold_rows(FOLD_LOOP, FOLD_CHAIN).splitlines()
+    (HERE / "fold_missing.csv").write_text("\n".join(row for row in rows if not row.startswith("chain_valid_low")) + "\n")
+    rows[1] = rows[1].replace("66.297", "66.2#7")
+    (HERE / "fold_garbled.csv").write_text("\n".join(rows) + "\n")
+
+
 # ------------------------------------------------------------------------------
 # Run folders of a sign-off run, with timed logs
 # ------------------------------------------------------------------------------
@@ -199,6 +241,7 @@ def write_runtime_cases():
     timed_step(garbled, "run", start, -5.0)
 
 
+
 def main():
     note = "synthetic chain run written by tests/cases/make_cases.py"
     write_ascii(HERE / "known_code.raw", note, waveforms([257], [320e-6]))
@@ -215,6 +258,7 @@ def main():
     (HERE / "truncated.raw").write_bytes(whole[: len(whole) - 1000])
 
     write_accuracy_cases()
+    write_fold_cases()
     write_runtime_cases()
 
     text = (HERE / "known_code.raw").read_text().splitlines()

@@ -8,7 +8,7 @@ CONFIG  := signoff/orodic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 X      ?= 0.5
 
-.PHONY: all setup rtl layout extract unit signoff test chain flow crossings records accuracy fold-check runtime clean
+.PHONY: all setup rtl layout extract unit signoff test chain flow crossings records accuracy fold-check spread-check runtime clean
 
 all: setup rtl extract
 
@@ -112,6 +112,19 @@ fold-check: all
 	    build/signoff/fold-folded/spec/values.csv build/folded/cv.spice doc/fold.md \
 	    --verdicts "$$(tail -n 1 build/fold-extracted.log)" "$$(tail -n 1 build/fold-folded.log)" \
 	    --run "$(FOLD_RUN)"
+
+# ------------------------------------------------------------------------------
+# Offset spread benches against the full benches, outside CI
+# ------------------------------------------------------------------------------
+# doc/spreads.md is written whatever the verdict, and the target fails when the
+# run leaves no figures or a block is not accepted.
+SPREAD_RUN := the last make spread-check in this tree
+
+spread-check: all
+	signoff run spreads/spreads.toml > build/spreads.log 2>&1; \
+	    verdict=$$(tail -n 1 build/spreads.log); \
+	    $(PYTHON) -m orodic.spread_check build/signoff/spreads doc/spreads.md \
+	        --verdict "$$verdict" --run "$(SPREAD_RUN)"
 
 # ------------------------------------------------------------------------------
 # Run time of the last sign-off run in this tree

@@ -242,6 +242,50 @@ def write_runtime_cases():
 
 
 
+# ------------------------------------------------------------------------------
+# Run folders of the spread comparison
+# ------------------------------------------------------------------------------
+# Comparator offsets of ten seeds and two corners in mV, the detector's are the
+# same scaled by 4. The cheap benches read 1 uV off and take a quarter of the time.
+SPREAD_OFFSETS = [0.0322, -0.1260, 0.0655, 0.1240, -0.0410, 0.0010, 0.0875, -0.0620, 0.0150, -0.0930]
+SPREAD_NOMINAL = {"ss_cold": 0.0412, "ff_hot": -0.0285}
+
+
+def spread_step(folder, place, value, seconds):
+    timed_step(folder / place, "run", 1.8e9, seconds)
+    (folder / place / "run.log").write_text(f"Circuit: spread\noffset_mv = {value:.7g}\n")
+    os.utime(folder / place / "run.log", (1.8e9 + seconds, 1.8e9 + seconds))
+
+
+def write_spread_run(name, cheap_shift_uv=1.0, cheap_seconds=20.0, drop=None, size=1.0, cheap_gain=1.0):
+    run = HERE / name / "spreads"
+    for full, cheap, scale, seconds in (("comparator_offset", "comparator_spread", 1.0, 80.0),
+                                        ("detector", "detector_spread", 4.0, 75.0)):
+        places = {f"tt_sample_{index + 1}": size * value for index, value in enumerate(SPREAD_OFFSETS)}
+        places.update(SPREAD_NOMINAL)
+        for place, value in places.items():
+            spread_step(run / "spec" / full, place, scale * value, seconds)
+            if (cheap, place) != drop:
+                spread_step(run / "spec" / cheap, place, cheap_gain * scale * value + 1e-3 * cheap_shift_uv,
+                            cheap_seconds)
+
+
+def write_spread_cases():
+    for name in ("spread_run", "spread_far", "spread_slow", "spread_missing", "spread_sigma"):
+        shutil.rmtree(HERE / name, ignore_errors=True)
+    write_spread_run("spread_run")
+    write_spread_run("spread_far", cheap_shift_uv=2.5)
+    write_spread_run("spread_slow", cheap_seconds=30.0)
+    write_spread_run("spread_missing", drop=("detector_spread", "ff_hot"))
+    # Offsets of a few uV, where a 5 % larger spread stays inside the resolution
+    write_spread_run("spread_sigma", cheap_shift_uv=0.0, size=0.02, cheap_gain=1.05)
+    # One seed of the comparator off by 3 uV, the rest as in spread_run
+    far = HERE / "spread_run_one" / "spreads" / "spec" / "comparator_spread"
+    shutil.rmtree(HERE / "spread_run_one", ignore_errors=True)
+    shutil.copytree(HERE / "spread_run", HERE / "spread_run_one")
+    spread_step(far, "tt_sample_4", SPREAD_OFFSETS[3] + 3e-3, 20.0)
+
+
 def main():
     note = "synthetic chain run written by tests/cases/make_cases.py"
     write_ascii(HERE / "known_code.raw", note, waveforms([257], [320e-6]))
@@ -260,6 +304,7 @@ def main():
     write_accuracy_cases()
     write_fold_cases()
     write_runtime_cases()
+    write_spread_cases()
 
     text = (HERE / "known_code.raw").read_text().splitlines()
     middle = len(text) // 2

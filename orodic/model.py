@@ -24,7 +24,7 @@ BLOCKS = {
         "ripple_pct": "det_ripple_pct"}),
     "refhold": ("benches/refhold.sp", {
         "offset_low_mv": "hold_low_mv", "offset_high_mv": "hold_high_mv"}),
-    "comparator_offset": ("benches/comparator_offset.sp", {
+    "comparator_spread": ("benches/comparator_spread.sp", {
         "offset_zero_mv": "cmp_zero_mv", "offset_full_mv": "cmp_full_mv"}),
 }
 

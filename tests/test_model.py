@@ -39,7 +39,7 @@ LOGS = {
     "cv_loop": "dc_gain_db = 70\ngbw_mhz = 9.6\n",
     "detector": "offset_mv = -0.08\ngain_error_pct = -1\nripple_pct = 0.97\n",
     "refhold": "offset_low_mv = -0.002\noffset_high_mv = -0.02\n",
-    "comparator_offset": "offset_zero_mv = -0.009\noffset_full_mv = 0.011\n",
+    "comparator_spread": "offset_zero_mv = -0.009\noffset_full_mv = 0.011\n",
 }
 
 

@@ -2,6 +2,7 @@
 # spice.py    Block decks run inside a command bench
 # ==============================================================================
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -36,19 +37,20 @@ def _include_target(line, deck_folder):
     raise SpiceError(f"included file not found: {path}")
 
 
-def _inline(path, root):
+def _inline(path, root, root_text):
     """Project files are inlined with $ROOT given; kit files stay included."""
     if not path.is_relative_to(root):
         return f".include {path}"
-    text = path.read_text().replace("$ROOT", str(root))
+    text = path.read_text().replace("$ROOT", root_text)
     return f"* from {path.relative_to(root)}\n{text}\n"
 
 
-def prepare(deck, header, netlist, root=ROOT):
+def prepare(deck, header, netlist, root=ROOT, root_text=None):
     """The deck with the run's models and cells in place of its own.
 
     The deck's .lib lines and its includes of library cells are dropped;
-    every other include is inlined with $ROOT given.
+    every other include is inlined with $ROOT given, as root_text where
+    that is set.
     """
     deck = Path(deck)
     lines = deck.read_text().splitlines()
@@ -64,7 +66,7 @@ def prepare(deck, header, netlist, root=ROOT):
             target = _include_target(line, deck.parent)
             if target.parent == root / "cells" and target.stem in LIBRARY:
                 continue
-            body.append(_inline(target, root))
+            body.append(_inline(target, root, root_text or str(root)))
             continue
         body.append(line)
     return "\n".join(body) + "\n"
@@ -93,8 +95,13 @@ def start(deck, header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
         SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    # ngspice lowers the case of a d_cosim path, so $ROOT is given relative to
+    # the run folder, which sits below the project's root.
+    root_text = os.path.relpath(ROOT, folder.resolve())
+    if root_text != root_text.lower():
+        raise SpiceError(f"{folder}: the path to the project, {root_text}, would lose its case in ngspice")
     run = folder / "run.sp"
-    run.write_text(prepare(deck, header, netlist))
+    run.write_text(prepare(deck, header, netlist, root_text=root_text))
     log = open(folder / "run.log", "w")
     process = subprocess.Popen(["ngspice", "-b", str(run)], cwd=folder,
                                stdout=log, stderr=subprocess.STDOUT)

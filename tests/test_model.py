@@ -121,3 +121,13 @@ def test_simulator_errors_are_told_from_figures():
     assert spice.SIMULATOR_ERROR.search("Error: no such vector out")
     assert spice.SIMULATOR_ERROR.search("ngspice-45 done, simulation(s) aborted")
     assert not spice.SIMULATOR_ERROR.search("error_p05_lsb = -0.167872")
+
+
+def test_prepare_gives_root_as_asked(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "orodic.spice").write_text('.model c d_cosim sim_args=["$ROOT/build/c.vvp"]\n')
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\n.include cells/orodic.spice\n")
+    text = spice.prepare(deck, "h", "n", root=tmp_path, root_text="../..")
+    assert 'sim_args=["../../build/c.vvp"]' in text
+    assert str(tmp_path) not in text

@@ -24,13 +24,15 @@ trim.
 Every figure in this datasheet names its source. Two sign-off runs are
 quoted, each ``make signoff`` (``signoff run signoff/orodic.toml`` and
 ``signoff run signoff/cv.toml``) run by ``.ci/run`` on a fresh clone: that of
-commit a020928 (2026-12-24) for sections 4, 4.1, 4.2 and 11, and that of
+commit 055311e (2026-12-24) for sections 4, 4.1, 4.2 and 11, and that of
 commit b4438ae (2026-12-23) for every other section. The circuit is the same
 in both. Between them the chain deck and two block benches moved to longer
-time steps, which section 11 and the design notes (10.3 and 10.4) quantify.
-Both runs simulate every analog block as transistors, the C/V converter from
-its extracted layout and the other blocks from their schematics, and the
-controller's RTL in Icarus through d_cosim. The corners are tt (1.8 V, 27 C),
+time steps, the C/V's extraction is folded to its schematic's devices, and
+the offset spreads run on cheaper benches, which section 11 and the design
+notes (10.3, 10.4, 10.7, 10.10 and 10.11) quantify. Both runs simulate every
+analog block as transistors, the C/V converter from its extracted layout and
+the other blocks from their schematics, and the controller's RTL in Icarus
+through d_cosim. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C,
 passives low).
 
@@ -106,7 +108,7 @@ count 0, and codes then repeat every 320 us.
 
 The following table gives the rows of the specification and of the blocks
 with their least, typical and greatest figures over the corners of each row,
-from the sign-off run of commit a020928. Typical is tt, and a range where tt
+from the sign-off run of commit 055311e. Typical is tt, and a range where tt
 has several test points. A row that the specification states at one corner
 has that corner alone. The status is the sign-off tool's. Its "schematic"
 means that not every block is drawn: the C/V converter is simulated from its
@@ -125,8 +127,8 @@ crossings of the ranges.
 
 The transfer error is the first code after power-down release less
 1024·C1/(C1+C2), with C1 = 3 pF/(1+x) and C2 = 3 pF/(1-x). The following
-table gives it from the ``chain`` bench of the sign-off run of a020928, which
-reads the same codes as that of b4438ae.
+table gives it from the ``chain`` bench of the sign-off run of 055311e, which
+reads the same codes as those of a020928 and b4438ae.
 
 ========= =========== =========== ===========
 Corner    x = -0.5    x = 0       x = +0.5
@@ -155,11 +157,16 @@ LSB at tt and 1 LSB at ss_cold and ff_hot.
 ~~~~~~~~~~~~
 
 Over ten fixed mismatch seeds at tt the chain's transfer error has a sigma of
-1.32 LSB at x = +0.5 (row mismatch_spread, stretch, limit 2 LSB; 1.42 LSB in
-the run of b4438ae with the earlier chain deck) and 0.42 LSB at x = -0.5 (row
+0.63 LSB at x = +0.5 (row mismatch_spread, stretch, limit 2 LSB; 1.32 LSB in
+the run of a020928 and 1.42 LSB in that of b4438ae). The folded C/V has
+fewer devices that draw mismatch, so the same ten seeds give other draws
+throughout the chain, and ten quantised codes scatter this much about the
+model's 0.93 LSB over 1,000 draws (doc/records.md). It is 0.42 LSB at
+x = -0.5 (row
 mismatch_spread_low, run by ``make records`` on b4438ae's deck,
 doc/records.md). The block offsets' sigmas over 30 fixed seeds are 0.418 mV
-for the detector, 0.0044 mV for the hold and 0.088 mV for the comparator,
+for the detector, 0.0044 mV for the hold and 0.088 mV for the comparator
+(run of 055311e, the same to three digits as before),
 against budgets of 0.5, 0.5 and 0.25 mV (section 5.5). The figure sets the
 model's transfer error over 1,000 draws of those offsets (doc/records.md)
 beside the chain's ten seeds at each end, all from the runs of b4438ae.
@@ -405,7 +412,7 @@ Comparator offset, code 0 to 1, mV        -0.0088       -0.0049       -0.0225
 Comparator offset, 1022 to 1023, mV       +0.0107       +0.0107       +0.0010
 ========================================= ============= ============= =============
 
-The comparator's offsets come from the comparator_offset bench. The hold's
+The comparator's offsets come from the comparator_spread bench. The hold's
 offsets are VREF less the tracked VDET, so they include the pedestal and the
 droop to the check instant.
 
@@ -485,93 +492,118 @@ signoff/cv.toml`` (extracted). Both are made by ``doc/plots/make_plots.py``.
 ------------------------
 
 CI runs ``.ci/run`` on a machine that may have only 2 cores and gets 120
-minutes there, so its budget is 150 CPU-minutes (user plus system time). On a
-fresh clone of commit a020928 with an empty HOME it took 216.9 CPU-minutes and
-29.0 minutes of wall time on 8 cores (``/usr/bin/time -v bash .ci/run``,
-2026-12-24), against 232 CPU-minutes for b4438ae on the machine of that run.
-A second fresh clone, of commit 517a0d5, which changes only documents, took
-239.4 CPU-minutes and 32.3 minutes, so the figure varies by about 10 % from
-run to run on this machine. The budget is not met (section 12).
+minutes there, so its budget is 150 CPU-minutes (user plus system time) and
+100 minutes of wall time on two cores. Two fresh clones of commit 055311e with
+an empty HOME ran ``/usr/bin/time -v bash .ci/run`` side by side on
+2026-12-24, one under ``taskset -c 0,1`` (two cores, ``nproc`` reads 2) and one
+under ``taskset -c 2-7`` on the six other cores. The following table gives
+both, beside the earlier run of a020928 on eight cores.
 
-The following table gives that run's CPU time by bench, from the time stamps
-of each run's command and log files in ``build/signoff`` (``make runtime``,
-which writes every bench, corner and seed into doc/runtime.md). A run is one
-ngspice process on one thread, so its wall time is its CPU time. The model
-benches run a few processes at once, so their figures are wall time and a
-little under their CPU time.
+================================= ============ ============ ==============
+Run                               CPU-minutes  Wall (min)   Exit
+================================= ============ ============ ==============
+055311e, six cores                112.3        20.8         0, SIGNOFF OPEN
+055311e, two cores                114.5        59.1         0, SIGNOFF OPEN
+a020928, eight cores              216.9        29.0         0, SIGNOFF OPEN
+================================= ============ ============ ==============
 
-=============================================== ====== ========== ===========
-Bench and corners                               Runs   CPU-min    Per run
-=============================================== ====== ========== ===========
-chain, tt: three test points and ten seeds      13     56.8       4.4
-chain, ss_cold and ff_hot, three test points    6      22.0       3.7
-chain_early, tt                                 1      4.7        4.7
-model, tt: chain and five block benches         3      15.3       5.1
-model_sweep, three corners: five block benches  3      12.1       4.0
-comparator_offset, tt: 30 seeds                 30     40.8       1.36
-detector, 30 seeds and three corners            33     40.9       1.24
-detector, planted fault at three corners        3      2.9        0.97
-refhold, 30 seeds and three corners             33     11.0       0.33
-flow (several threads)                          1      6.3        6.3
-powerdown, ff_hot                               1      2.3        2.3
-Every other bench, extraction, DRC and LVS      31     3.8        -
-Total of the runs                               158    218.9      -
-=============================================== ====== ========== ===========
+Both runs of 055311e meet the budget. cv reads SIGNOFF PASS and orodic
+SIGNOFF OPEN, with only the detector's offset open (section 12). Fresh clones
+of a020928 and 517a0d5, which differ only in documents, took 216.9 and 239.4
+CPU-minutes, so a figure moves by about 10 % from run to run on this machine.
 
-One chain run at tt, x = +0.5, takes 3.4 minutes of one thread alone on an
-idle machine (203 s, ``signoff sim``), 2.8 minutes at ss_cold and 2.9 at
-ff_hot, and 3.8 to 4.2 minutes each with eight side by side. The deck of
-b4438ae took 5.3 minutes alone on the same machine. The faster deck keeps the
-circuit and the bench, and only its maximum step rose from 10 to 100 ns
-(benches/chain_settings.spice). Against a reference deck at tight tolerances
-it gives the same first code and VALID time, and the code-equivalent ratio
-within 0.038 LSB of the reference's 0.05 LSB at x = +0.5 at the three corners
-and at x = -0.5 at ss_cold (``make accuracy``, doc/accuracy.md). Three
-attempts at 1.5 minutes broke that limit (design notes, 10.3).
+The following table gives the CPU time by bench of the six-core run beside
+that of a020928, from the time stamps of each run's command and log files in
+``build/signoff`` (``make runtime``, which writes every bench, corner and seed
+into doc/runtime.md). A run is one ngspice process on one thread, so its wall
+time is its CPU time. The model benches run a few processes at once, so their
+figures are wall time and a little under their CPU time.
+
+=============================================== ====== ========== ========== ===========
+Bench and corners                               Runs   a020928    055311e    Per run
+=============================================== ====== ========== ========== ===========
+chain, tt: three test points and ten seeds      13     56.8       35.6       2.7
+chain, ss_cold and ff_hot, three test points    6      22.0       17.9       3.0
+chain_early, tt                                 1      4.7        2.5        2.5
+model, tt: chain and five block benches         3      15.3       9.8        3.3
+model_sweep, three corners: five block benches  3      12.1       4.9        1.6
+comparator offset spread, tt: 30 seeds          30     40.8       9.3        0.31
+detector offset spread, tt: 30 seeds            30     37.5       10.6       0.35
+detector, three corners                         3      3.4        2.7        0.9
+detector, planted fault at three corners        3      2.9        2.8        0.94
+refhold, 30 seeds and three corners             33     11.0       8.9        0.27
+flow (several threads)                          1      6.3        5.4        5.4
+powerdown, ff_hot                               1      2.3        1.4        1.4
+Every other bench, extraction, DRC and LVS      31     3.8        3.8        -
+Total of the runs                               158    218.9      115.6      -
+=============================================== ====== ========== ========== ===========
+
+Three changes of this run save time, and each was measured on its own:
+
+- The C/V's extraction is folded to its schematic's devices (64 MOSFETs
+  simulated as 20, design notes 10.7). One chain run at tt took 3.29 minutes
+  against 3.38 on Magic's netlist, with the same codes and ratios within
+  0.004 LSB (doc/fold.md).
+- The offset spreads run on benches that read only what their figure needs
+  (design notes 10.10 and 10.11): 0.32 of the full comparator bench's time a
+  seed and 0.31 of the detector's, with every offset within the full bench's
+  resolution and the sigmas within 0.13 % (doc/spreads.md). The detector's
+  Newton iterations are 0.338 of the full bench's, so that bench sits at the
+  bound.
+- The model's benches read the comparator's thresholds from the cheap bench,
+  which takes about a quarter of a minute in place of 1.3 a corner.
+
+The rest of the difference is load: the run of a020928 had eight processes on
+eight cores, this one six on six, and a chain run that takes 3.4 minutes alone
+took 4.4 there and 2.7 here. One chain run at tt, x = +0.5, still takes 3.3
+minutes of one thread alone against the 1.5 aimed at (section 12).
 
 Every block still to be drawn adds its extraction to every run that holds it.
-The C/V converter's extraction turned 19 MOSFETs into 64, a factor of 3.37,
-and MOSFET evaluation takes about 72 % of a run's CPU time (design notes,
-10.1). The following table gives the allowance of each block if its
-extraction grows as the C/V's did, as 72 % of the CPU time of each bench that
-holds the block, scaled by 2.37 times the block's share of that bench's
-MOSFETs. It is an estimate from device counts, not a simulation.
+Folded, the C/V's extraction simulates 20 MOSFETs for its schematic's 19, and
+its 446 wiring capacitors cost about a quarter of its MOSFETs' load at 0.02 us
+a capacitor against 1.9 us a MOSFET and iteration (design notes, 10.1), so it
+grows by about 1.3 times. The following table gives the allowance of each
+block if its extraction grows as the C/V's did, as 72 % of the CPU time of
+each bench that holds the block (run of 055311e), times the block's share of
+that bench's MOSFETs, times 0.3. It is an estimate from device counts, not a
+simulation, and it counts no wiring of the array's 2,050 units, whose test
+extraction is timed before the array is drawn.
 
-=========== ========== ================================================ ============
-Block       MOSFETs    Benches that hold it                             Allowance
-=========== ========== ================================================ ============
-detector    314        chain, detector                                  +154 CPU-min
-sar_dac     61         chain, comparator_offset                         +56 CPU-min
-comparator  47         chain, comparator_offset, comparator             +44 CPU-min
-refhold     68         chain, refhold                                   +34 CPU-min
-bias        14         chain and every block bench                      +20 CPU-min
-=========== ========== ================================================ ============
+=========== ========== ================================================== ============
+Block       MOSFETs    Benches that hold it                               Allowance
+=========== ========== ================================================== ============
+detector    314        chain, detector, detector_spread                   +8.7 CPU-min
+refhold     68         chain, refhold                                     +2.7 CPU-min
+sar_dac     61         chain, comparator_spread                           +2.0 CPU-min
+comparator  47         chain, comparator_spread, comparator               +1.7 CPU-min
+bias        14         chain and every block bench                        +1.1 CPU-min
+=========== ========== ================================================== ============
 
-The allowances sum to about 308 CPU-minutes, twice the whole budget. At the
-C/V's growth, drawing the remaining blocks does not fit CI unless each block's
-extraction stays close to its schematic's device count (the detector and the
-array are already drawn as single units in their schematics, so their growth
-may well be smaller) or the benches that hold them become cheaper first.
+The allowances sum to about 16 CPU-minutes, against 308 at the unfolded growth
+of the C/V (3.37 times). The budget then leaves about 20 CPU-minutes on the
+six-core run for the array's wiring, the chain at the low-supply crossing and
+the settling work.
 
 12 Open items
 -------------
 
-Four items stand in ``signoff/pending``, each with its best figure.
+Three items stand in ``signoff/pending``, each with its best figure.
 
 - The detector's systematic offset reads +0.447 mV at ss_cold against
-  ±0.3 mV (+0.445 mV in the run of b4438ae), about 0.9 LSB at x = +0.5. Two attempts are recorded in the design
-  notes (3.16 and 3.17). The chopped residue also exceeds 0.03 mV, so the next
-  attempt is the per-frame auto-zero, which needs its own review before its
-  circuit.
+  ±0.3 mV (sign-off run of 055311e, +0.445 mV in the run of b4438ae), about
+  0.9 LSB at x = +0.5. Two attempts are recorded in the design notes (3.16
+  and 3.17). The chopped residue also exceeds 0.03 mV, so the next attempt is
+  the per-frame auto-zero, which needs its own review before its circuit.
 - At the crossings of the ranges (doc/crossings.md, ``make crossings``,
   schematic) the detector's offset reaches +2.84 mV at ff, 1.62 V and 85 C,
   and its half-wave loop has 35.5 degrees of phase margin at ss with passives
   low. The array's low-Vt switches leak 0.46 nA into VDET at ff, 1.62 V and
   85 C, which no row measures yet.
-- ``.ci/run`` takes 216.9 CPU-minutes against its budget of 150 (section 11).
-  The chain runs take 45 % of it and the 30-seed block benches of the
-  comparator and the detector 38 %.
-- One chain run takes 3.4 minutes of one thread at tt against the 1.5
-  minutes aimed at. Three recorded attempts cut the Newton iterations to
-  0.37 to 0.53 of the earlier deck's (148 s alone for the third) but broke
-  the accuracy limit against the reference deck (design notes, 10.3).
+- One chain run takes 3.4 minutes of one thread alone at tt against the 1.5
+  minutes aimed at (3.3 minutes with the folded C/V and five other runs
+  beside it). Three recorded attempts cut the Newton iterations to 0.37 to
+  0.53 of the earlier deck's (148 s alone for the third) but broke the
+  accuracy limit against the reference deck (design notes, 10.3).
+
+The CI budget of 150 CPU-minutes and 100 minutes on two cores is met
+(section 11).

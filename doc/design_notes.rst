@@ -474,3 +474,86 @@ that each note names.
     chain runs side by side cost 1.19 times their time alone, so fewer
     parallel jobs would not close the gap. It stays open in signoff/pending
     as ci-time.
+
+10.7 Folded C/V lost the pair's tail diffusion
+    The first fold dropped every device whose drain, gate and source share
+    one net, as LVS does. The loop's phase margin then moved by -0.48,
+    -0.57 and -0.45 degrees at tt, ss_cold and ff_hot (``cv_loop``, Magic's
+    netlist against the folded one), past the 0.2 degrees allowed. Magic
+    gives the whole shared source diffusion of the input pair (9.4 um² and
+    70 um) to an end dummy on the tail net, whose bulk is VSS, so dropping
+    the dummy removed the tail's junction and gate capacitance. A fold that
+    keeps every device and only merges fingers gave the unfolded margin to
+    0.001 degrees. The fold now drops only dummies with all four terminals on
+    one net, and folds the others like any device: 64 MOSFETs become 20, one
+    more than the schematic (doc/fold.md).
+
+10.8 signoff extract returned the folded netlist
+    Once signoff/cv.toml named the folded netlist as its extraction,
+    ``signoff extract`` wrote that netlist back to build/extracted, and the
+    fold refused its own output (nf already set). make extract now runs
+    ``signoff extract`` with the configuration's variable folded empty, which
+    names no netlist of the project's, so Magic's is written.
+
+10.9 Layout fault with no netlist to fold
+    The C/V's planted fault opens Cf's top plate, which the match refuses,
+    and ``signoff extract`` writes no netlist for a layout that fails the
+    match. Its build through make extract therefore fails, and signoff counts
+    a failed build as no catch. The fault's build now removes the folded
+    netlists when make extract fails, so no row can simulate the unpatched
+    layout, and the lvs check catches the fault as before.
+
+10.10 Comparator spread bench steered by the latch
+    The comparator_offset bench bisects 22 full frames a seed. Its cheap
+    twin, comparator_spread, still lets the latch's decision after the last
+    strobe settle every answer, on the same grid of 4 mV over 2048 cells, but
+    chooses each pass from the latch input just before the strobe and from
+    the time OUTA and OUTB take to part by 100 mV, which grows as the
+    logarithm of the latch's overdrive. It needs 5 to 8 passes a seed (6.17
+    on average over the 30 seeds at tt) and gives the same offsets to the
+    last digit (doc/spreads.md). Three faults were met on the way. ngspice
+    keeps a measured time to seven digits, which resolves only 10 ps near
+    34 us, 7 % of the latch's 0.15 ns time constant, so the parting times
+    are measured from the strobe. At ss_cold the latch regenerates with
+    about 0.9 ns and the parting time saturates beyond a few tenths of a mV
+    at its input, which took 12 passes, so the estimate pairs the nearest
+    passes of opposite decision and falls back to a pass that did not
+    saturate (8 passes). The full-scale threshold lies 16 to 23 uV above the
+    zero-scale one, so that side's first pass starts 19 uV above it. These
+    values only steer the search and never decide its result. The model's
+    benches read the comparator's two thresholds from comparator_spread too.
+
+10.11 Detector spread bench on two precharged levels
+    The detector bench runs four amplitudes for 162 us each, while the
+    offset reads only the 0.1 V and 0.4 V levels. detector_spread runs those
+    two, holds the filter's two nodes at the ideal level, 3/pi of the
+    amplitude, for 0.5 us after the park through bench switches that then
+    open, and reads the levels at the probe peaks at 92 and 102 us. A
+    settling residue in proportion to the amplitude scales the intercept
+    only by that fraction, so the offset stays within 1.3 uV of the full
+    bench's at the three corners and on ten seeds at tt (doc/spreads.md).
+    Without the precharge, readings at 92 and 102 us left the offset
+    11.3 uV low at ss_cold, because the two levels had settled by different
+    fractions (0.39 % and 0.38 %). With it, readings at 82 and 92 us were
+    still 2.6 uV off on one seed, because the offset itself settles through
+    the 13 us pole after the precharge. A 40 ns maximum step moved the
+    offset by 1.6 uV and saved no time, and looser tolerances moved it by 0.2
+    to 13 uV, so the bench keeps 20 ns and the configuration's reltol. The
+    0.4 V run takes 1.56 times the iterations a microsecond of the 0.1 V run,
+    so the cost sits near the one-third bound: 92,608 Newton iterations
+    against 273,926 for the full bench at tt (0.338), and 0.31 to 0.35 of its
+    time a seed on one core (ngspice's ``rusage``, /usr/bin/time). ngspice
+    has no pi in its expressions in hsa mode, so the level is written as
+    0.955 times the amplitude. The model still runs the full detector bench,
+    whose gain and ripple it reads.
+
+10.12 Model bench stalled on a path with capitals
+    A fresh clone in a folder whose path held capital letters failed the
+    row model_agreement: each of the three model runs waited out its 30
+    minutes with its chain at no CPU. The model bench inlined the
+    controller's d_cosim path with the project's absolute path, ngspice
+    lowered its case, Icarus found no file, and the controller's co-simulator
+    never answered. The chain bench of the sign-off was not affected,
+    because signoff copies the controller into the run folder under a name
+    of its own. The model bench now gives the path relative to its run
+    folder, and refuses a run folder whose relative path would lose its case.

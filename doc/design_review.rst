@@ -122,7 +122,13 @@ transistor cut. Figures are from the schematic and name their bench and corner.
        150 CPU-minutes. With a 100 ns maximum step in the chain deck (design
        notes, 10.3) one chain run takes 3.4 min of one thread at tt, and
        .ci/run on a fresh clone of a020928 took 216.9 CPU-minutes and
-       29.0 min on 8 cores (datasheet, section 11), over the budget.
+       29.0 min on 8 cores, over the budget. With the folded C/V and the
+       cheaper offset spreads, fresh clones of 055311e took 114.5
+       CPU-minutes and 59.1 min under ``taskset -c 0,1`` and 112.3
+       CPU-minutes and 20.8 min on the six other cores, side by side
+       (datasheet, section 11). The budget is met; one chain run still takes
+       3.3 to 3.4 min against the 1.5 aimed at (chain-time in
+       signoff/pending).
 
 2 Second review
 ---------------
@@ -467,7 +473,8 @@ are below.
      - CI at most 150 CPU-minutes, measured per bench; one chain run at most
        1.5 minutes of one thread at tt.
      - CI time record, datasheet section 11
-     - Open, see R11.
+     - CI budget met (R11). One chain run still takes 3.3 to 3.4 min of one
+       thread at tt, listed as chain-time in signoff/pending.
    * - V5
      - The chain deck's note put its numerical error at 0.007 LSB with the
        LSB taken from ground, VREF/1024.
@@ -532,3 +539,130 @@ findings and their status are below.
        sampled kT/C of the array and C_H, and says so.
      - datasheet figures of merit
      - Planned for the datasheet's figures of merit. Not built yet.
+
+8 Review of the faster chain
+----------------------------
+
+The landed work on the chain's cost was read from a fresh clone with an empty
+HOME, with the chain's waveforms at the three corners and the chain run again
+where no row looks. Its findings and their status are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - VDET still moves 0.27 LSB over the last probe period before the hold
+       and 0.23 LSB before the top-plate release at ss_cold, so each phase
+       leaves about 0.3 LSB unsettled.
+     - serious
+     - VDET's change over the last probe period of each phase at most
+       0.05 LSB at every corner, as an own row read from the chain run, with
+       the wake-up within 317 us.
+     - chain settle figure, make crossings
+     - Open. Not built yet.
+   * - W2
+     - The chain deck is at its end, and CI still takes 202 to 239
+       CPU-minutes against 150, 38 % of it in the 30-seed offset spreads of
+       the comparator and the detector.
+     - serious
+     - The spreads at a third of their cost a seed, with the same rows,
+       seeds and corners, shown equal to the full benches on the same seeds;
+       CI within 150 CPU-minutes and 100 minutes on two cores.
+     - doc/spreads.md, CI time record
+     - Done. comparator_spread and detector_spread take 0.32 and 0.31 of the
+       full benches' time a seed, every offset within the full bench's
+       resolution on ten seeds at tt and the nominal instance at ss_cold and
+       ff_hot, and the sigmas within 0.13 % (doc/spreads.md, schematic,
+       2026-12-24). .ci/run took 114.5 CPU-minutes and 59.1 min on two
+       cores (R11).
+   * - W3
+     - At ff, 1.62 V, 85 C with passives low the chain still reads +6 and
+       +8 LSB at x = -0.5 and +0.5.
+     - serious
+     - As V1 to V3.
+     - make crossings, own row
+     - Open, as V1 to V3.
+   * - W4
+     - A drawn block multiplies the chain's device load: the extracted C/V
+       simulates 64 MOSFETs for its schematic's 19.
+     - serious
+     - Each extraction folded before it is simulated, shown equivalent to
+       the unfolded one by the chain's ratio and the C/V's loop.
+     - make fold-check, doc/fold.md, doc/runtime.md
+     - Done. orodic/fold.py folds the C/V's 64 MOSFETs to 20, and every
+       bench simulates the folded netlist. Against Magic's netlist the loop's
+       phase margin moved by at most 0.064 degrees and its gain-bandwidth by
+       at most 0.69 %, and the chain gave the same codes and VALID times and
+       ratios within 0.004 LSB at the four points (doc/fold.md, extracted
+       C/V, 2026-12-24). One chain run at tt took 3.29 min against 3.38.
+
+9 Review of the plan for folding, settling and drawing
+------------------------------------------------------
+
+The plan for folded extractions, cheaper offset spreads, the settling row and
+the drawing of the hold, the comparator and the array was read before any of
+it was built. Its findings and their status are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - The fold and the cheaper spreads save about 56 CPU-minutes, not
+       enough alone to reach 150 from the 202 to 239 measured.
+     - serious
+     - The saving is measured and ci-time stays pending with its figure;
+       the 150 CPU-minute gate moves to the detector's scheme.
+     - CI time record, datasheet section 11
+     - Measured, and the gate is met without the detector's work: the
+       comparator's and detector's spreads fell from 40.8 and 37.5 to 9.3
+       and 10.6 CPU-minutes, the model's benches from 27.4 to 14.7 with the
+       cheap comparator bench, and .ci/run took 112.3 to 114.5 CPU-minutes
+       (datasheet, section 11). ci-time left signoff/pending.
+   * - F2
+     - One extraction of the 2,050-unit array takes 16 to 24 minutes of
+       Magic, and CI would make it four times.
+     - serious
+     - One extraction of a test array of its size timed and every CI
+       extraction counted before the array is drawn.
+     - datasheet section 11
+     - Planned with the drawing of the array. Not built yet.
+   * - F3
+     - A layout fault rebuilt only its layout, so its rows would simulate
+       the folded netlist of the unpatched layout.
+     - serious
+     - One make target lays out, extracts and folds, and every layout
+       fault's build calls it.
+     - signoff/cv.toml fault, make extract
+     - Done. The C/V's planted fault builds through make extract; its
+       patched layout fails the match, so the build removes the folded
+       netlists (design notes, 10.9), and the lvs check still catches it
+       (``signoff run signoff/cv.toml``, SIGNOFF PASS with faults 1 of 1).
+   * - F4
+     - The settling figure is finer than the chain deck's tolerance on VDET.
+     - serious
+     - The figure joins make accuracy and agrees with the tight reference
+       within 0.01 LSB before its row lands.
+     - make accuracy
+     - Open, with W1.
+   * - F5
+     - Longer phases break the wake-up, a uniformly faster ladder raises the
+       ripple, and benches carry the frame's counts by hand.
+     - serious
+     - Wake-up within 317 us, a larger ripple shown harmless, and the
+       frame's counts taken from the controller's RTL.
+     - chain, make crossings
+     - Open, with W1.

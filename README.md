@@ -24,9 +24,9 @@ the shared C/V converter and detector cancel in the code. The macro runs from
 ## Results
 
 The figures below come from the sign-off run of 2026-12-24 (`make signoff`,
-run by `.ci/run` on a fresh clone of commit a020928), with every analog block as transistors,
-the C/V converter simulated from its extracted layout and the other blocks
-from their schematics, and the controller's RTL in Icarus through d_cosim.
+run by `.ci/run` on a fresh clone of commit 055311e), with every analog block
+as transistors, the C/V converter simulated from its extracted layout folded
+to its schematic's devices and the other blocks from their schematics, and the controller's RTL in Icarus through d_cosim.
 The datasheet (doc/datasheet.rst) gives every figure with its corner.
 
 The table gives the worst figure of each row over the corners that the row
@@ -40,7 +40,7 @@ them).
 | Transfer error, PD released early in its window | ±3 LSB | +0 LSB | tt, x = +0.5 | chain_early |
 | Wake-up to the first code within the limit | 500 us | 317.3 us | every corner | chain |
 | Active supply current at tt | 120 uA | 75.4 uA | tt | chain |
-| Power-down current, VDDA and VCM | 100 nA | 21.9 nA | ff_hot | powerdown, schematic |
+| Power-down current, VDDA and VCM | 100 nA | 21.8 nA | ff_hot | powerdown, schematic |
 | C/V loop phase margin, both phases | 55 deg | 62.3 deg | ff_hot | cv_loop, extracted |
 | C/V op-amp gain-bandwidth at tt | 9 MHz | 9.64 MHz | tt | cv_loop, extracted |
 | Rectifier loop phase margins | 45 deg | 47.9 deg | ff_hot | detector_loop, schematic |
@@ -53,23 +53,29 @@ them).
 | Controller setup slack at 20 MHz, 5 % derate | 0 ns | 12.68 ns | slow | flow, routed |
 | Controller hold slack, 5 % derate | 0 ns | 0.122 ns | fast | flow, routed |
 | Routing, antenna and DRC violations | 0 | 0 | controller | flow, routed |
-| Mismatch sigma at x = +0.5 (stretch) | 2 LSB | 1.32 LSB | tt, 10 samples | chain |
+| Mismatch sigma at x = +0.5 (stretch) | 2 LSB | 0.63 LSB | tt, 10 samples | chain |
 | Mismatch sigma at x = -0.5 (stretch, make records of b4438ae) | 2 LSB | 0.42 LSB | tt, 10 samples | chain |
 | Detector offset at VDET | ±0.3 mV | +0.447 mV, unmet | ss_cold | detector, schematic |
 
 The detector's offset at ss_cold and at the crossings of the ranges
-(doc/crossings.md) is open, and so is the CI time. All stand in
+(doc/crossings.md) is open, and so is the time of one chain run (3.3 to 3.4
+minutes of one thread against the 1.5 aimed at). Both stand in
 `signoff/pending` with their reasons.
 
-The whole of `.ci/run` on a fresh clone of commit a020928 with an empty HOME
-took 216.9 CPU-minutes (user plus system time from `/usr/bin/time -v`) and
-29.0 minutes of wall time on 8 cores (2026-12-24), against a budget of 150
-CPU-minutes. A second fresh clone, of commit 517a0d5, which changes only
-documents and the pending list, took 239.4 CPU-minutes and 32.3 minutes, so
-the figure varies by about 10 % from run to run on this machine. The 23 chain runs take 45 % of it at 3.4 to 4.4 minutes of one
-thread each, and the 30-seed block benches of the comparator and the
-detector 38 %. Section 11 of the datasheet gives the budget by bench and
-doc/runtime.md every bench and corner.
+The whole of `.ci/run` ran on two fresh clones of commit 055311e with an
+empty HOME, side by side on 2026-12-24 (`/usr/bin/time -v`, user plus system
+time), against a budget of 150 CPU-minutes and 100 minutes on two cores:
+
+| Cores | CPU-minutes | Wall time (min) | Exit |
+|---|---|---|---|
+| 2 (`taskset -c 0,1`, `nproc` 2) | 114.5 | 59.1 | 0, cv SIGNOFF PASS, orodic SIGNOFF OPEN |
+| 6 (`taskset -c 2-7`) | 112.3 | 20.8 | 0, cv SIGNOFF PASS, orodic SIGNOFF OPEN |
+
+No run on all eight cores was made for this commit; that of a020928 took
+216.9 CPU-minutes and 29.0 minutes there. The folded C/V extraction, the
+cheaper offset spread benches and the model's use of the cheaper comparator
+bench make the difference, and section 11 of the datasheet gives the budget
+by bench and doc/runtime.md every bench and corner.
 
 ## Use
 
@@ -92,14 +98,22 @@ The controller through the kit's OpenROAD flow alone (output in build/flow),
 the block benches at the crossings of the ranges, the long records (the
 model's, which read the last sign-off run's offset sigmas, and the chain's ten
 mismatch seeds at x = -0.5), the chain deck against its tight reference
-(doc/accuracy.md) and the run time of the last sign-off run (doc/runtime.md)
+(doc/accuracy.md), the folded C/V extraction against Magic's netlist
+(doc/fold.md), the offset spread benches against their full benches
+(doc/spreads.md) and the run time of the last sign-off run (doc/runtime.md)
 are make targets outside the test:
 
     make flow
     make crossings
     make records
     make accuracy
+    make fold-check
+    make spread-check
     make runtime
+
+Every drawn block is laid out, extracted by `signoff extract` and folded to
+its schematic's devices by `make extract` (part of `make all`), and every
+bench simulates the folded netlist in build/folded.
 
 ## Layout of the repository
 
@@ -112,9 +126,11 @@ are make targets outside the test:
 | records/ | Records of the model and the chain outside CI, and the writer of doc/records.md |
 | layout/ | KLayout script that draws the C/V converter into build/gds |
 | benches/ | ngspice testbenches, the controller's d_cosim wrapper, and the controller's SystemVerilog testbenches in benches/logic |
-| orodic/ | Python code of the command benches (model, logic, flow), the chain's figures, the accuracy comparison and the run-time table |
+| orodic/ | Python code of the command benches (model, logic, flow), the chain's figures, the fold of extracted netlists, the accuracy, fold and spread comparisons and the run-time table |
 | signoff/ | Sign-off configurations, the specification's limits and the pending list |
 | crossings/ | Corners at the crossings of the ranges, and the writer of doc/crossings.md |
 | accuracy/ | Configuration that runs the chain deck beside its tight reference |
+| fold/ | Configuration that runs the C/V converter's folded and unfolded extractions |
+| spreads/ | Configuration that runs the offset spread benches beside their full benches |
 | tests/ | Unit tests, their synthetic inputs and the planted faults |
 | doc/ | Datasheet, design review, design notes, records, their plots and the generator of the datasheet's rows table |

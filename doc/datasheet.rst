@@ -496,14 +496,18 @@ minutes there, so its budget is 150 CPU-minutes (user plus system time) and
 100 minutes of wall time on two cores. Two fresh clones of commit 055311e with
 an empty HOME ran ``/usr/bin/time -v bash .ci/run`` side by side on
 2026-12-24, one under ``taskset -c 0,1`` (two cores, ``nproc`` reads 2) and one
-under ``taskset -c 2-7`` on the six other cores. The following table gives
-both, beside the earlier run of a020928 on eight cores.
+under ``taskset -c 2-7`` on the six other cores. A fresh clone of aac33b5,
+which only moves the comparator's and the detector's bench fixtures into
+include files, then ran alone on all eight cores with the same figures in
+every row. The following table gives the three, beside the earlier run of
+a020928 on eight cores.
 
 ================================= ============ ============ ==============
 Run                               CPU-minutes  Wall (min)   Exit
 ================================= ============ ============ ==============
 055311e, six cores                112.3        20.8         0, SIGNOFF OPEN
 055311e, two cores                114.5        59.1         0, SIGNOFF OPEN
+aac33b5, eight cores              123.7        17.5         0, SIGNOFF OPEN
 a020928, eight cores              216.9        29.0         0, SIGNOFF OPEN
 ================================= ============ ============ ==============
 

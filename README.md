@@ -71,8 +71,11 @@ time), against a budget of 150 CPU-minutes and 100 minutes on two cores:
 | 2 (`taskset -c 0,1`, `nproc` 2) | 114.5 | 59.1 | 0, cv SIGNOFF PASS, orodic SIGNOFF OPEN |
 | 6 (`taskset -c 2-7`) | 112.3 | 20.8 | 0, cv SIGNOFF PASS, orodic SIGNOFF OPEN |
 
-No run on all eight cores was made for this commit; that of a020928 took
-216.9 CPU-minutes and 29.0 minutes there. The folded C/V extraction, the
+A fresh clone of commit aac33b5, which only moves the comparator's and the
+detector's bench fixtures into include files, then ran alone on all eight
+cores: 123.7 CPU-minutes and 17.5 minutes, exit 0, with the same figures in
+every row. That of a020928 took 216.9 CPU-minutes and 29.0 minutes there,
+and eight runs side by side cost more CPU time than six or two. The folded C/V extraction, the
 cheaper offset spread benches and the model's use of the cheaper comparator
 bench make the difference, and section 11 of the datasheet gives the budget
 by bench and doc/runtime.md every bench and corner.

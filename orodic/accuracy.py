@@ -95,9 +95,10 @@ def points(found):
     return result
 
 
-def table(found_points):
+def table(found_points, fast="chain", tight="tight"):
+    names = f"{fast} / {tight}"
     lines = [
-        "| Point | Code, chain / tight | VALID, chain / tight (us) | Ratio, chain / tight (LSB) | Ratio difference (LSB) | Accepted |",
+        f"| Point | Code, {names} | VALID, {names} (us) | Ratio, {names} (LSB) | Ratio difference (LSB) | Accepted |",
         "|---|---|---|---|---|---|",
     ]
     for point in found_points:

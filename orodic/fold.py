@@ -14,6 +14,7 @@ NUMBER = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
 
 # Summed over the fingers, the drain's and source's own side kept apart
 SUMMED = ("ad", "as", "pd", "ps")
+OTHER_SIDE = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 HEADER = "* Folded by orodic/fold.py from {source}: {before} MOSFETs as {after}"
 COUNTS = re.compile(r"^\* Folded by orodic/fold\.py from \S+: (\d+) MOSFETs as (\d+)$")
@@ -56,7 +57,7 @@ class Device:
             swapped = finger.drain != first.drain
             for key in SUMMED:
                 # A finger turned round puts its drain side on the device's source
-                side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[key] if swapped else key
+                side = OTHER_SIDE[key] if swapped else key
                 sums[key] += number(finger, side) if side in finger.parameters else 0.0
         words = [first.name, first.drain, first.gate, first.source, first.bulk, first.model]
         for key, value in first.parameters.items():

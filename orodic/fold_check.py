@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from orodic.accuracy import RATIO_LSB, VALID_NS, AccuracyError, Point, read_table
+from orodic.accuracy import RATIO_LSB, VALID_NS, AccuracyError, Point, read_table, table
 from orodic.fold import FoldError, counts
 
 # Acceptance of the folded netlist on the C/V loop
@@ -64,25 +64,15 @@ def compare(magic_values, folded_values):
 
 def tables(loops, chains):
     loop_lines = [
-        "| Corner | Phase margin, Magic / folded (deg) | Difference (deg) | GBW, Magic / folded (MHz) | Difference (%) | Accepted |",
+        "| Corner | Phase margin, folded / Magic (deg) | Difference (deg) | GBW, folded / Magic (MHz) | Difference (%) | Accepted |",
         "|---|---|---|---|---|---|",
     ]
     for loop in loops:
         loop_lines.append(
-            f"| {loop.where} | {loop.magic['pm']:.3f} / {loop.folded['pm']:.3f} | {loop.phase_difference:+.3f} "
-            f"| {loop.magic['gbw']:.4f} / {loop.folded['gbw']:.4f} | {loop.gbw_difference_pct:+.2f} "
+            f"| {loop.where} | {loop.folded['pm']:.3f} / {loop.magic['pm']:.3f} | {loop.phase_difference:+.3f} "
+            f"| {loop.folded['gbw']:.4f} / {loop.magic['gbw']:.4f} | {loop.gbw_difference_pct:+.2f} "
             f"| {'yes' if loop.accepted else 'no'} |")
-    chain_lines = [
-        "| Point | Code, Magic / folded | VALID, Magic / folded (us) | Ratio, Magic / folded (LSB) | Ratio difference (LSB) | Accepted |",
-        "|---|---|---|---|---|---|",
-    ]
-    for point in chains:
-        chain_lines.append(
-            f"| {point.where} | {point.tight['code']:.0f} / {point.fast['code']:.0f} "
-            f"| {point.tight['valid']:.3f} / {point.fast['valid']:.3f} "
-            f"| {point.tight['ratio']:.3f} / {point.fast['ratio']:.3f} "
-            f"| {point.ratio_difference:+.3f} | {'yes' if point.accepted else 'no'} |")
-    return "\n".join(loop_lines), "\n".join(chain_lines)
+    return "\n".join(loop_lines), table(chains, fast="folded", tight="Magic")
 
 
 def document(loops, chains, mosfets, verdicts, run):

@@ -16,20 +16,20 @@ and resistor is kept.
 The C/V loop is accepted at a corner when its phase margin lies within 0.2°
 and its open-loop gain-bandwidth within 1 % of Magic's netlist.
 
-| Corner | Phase margin, Magic / folded (deg) | Difference (deg) | GBW, Magic / folded (MHz) | Difference (%) | Accepted |
+| Corner | Phase margin, folded / Magic (deg) | Difference (deg) | GBW, folded / Magic (MHz) | Difference (%) | Accepted |
 |---|---|---|---|---|---|
-| ff_hot | 62.284 / 62.287 | +0.004 | 11.8667 / 11.8231 | -0.37 | yes |
-| ss_cold | 71.005 / 70.942 | -0.064 | 8.1611 / 8.2176 | +0.69 | yes |
-| tt | 66.297 / 66.298 | +0.001 | 9.6377 / 9.6377 | +0.00 | yes |
+| ff_hot | 62.287 / 62.284 | +0.004 | 11.8231 / 11.8667 | -0.37 | yes |
+| ss_cold | 70.942 / 71.005 | -0.064 | 8.2176 / 8.1611 | +0.69 | yes |
+| tt | 66.298 / 66.297 | +0.001 | 9.6377 / 9.6377 | +0.00 | yes |
 
 The chain is accepted at a point when it gives the same first code, its
 VALID within 5 ns and its code-equivalent ratio within 0.05 LSB of
 Magic's netlist, as the chain deck is against its tight reference.
 
-| Point | Code, Magic / folded | VALID, Magic / folded (us) | Ratio, Magic / folded (LSB) | Ratio difference (LSB) | Accepted |
+| Point | Code, folded / Magic | VALID, folded / Magic (us) | Ratio, folded / Magic (LSB) | Ratio difference (LSB) | Accepted |
 |---|---|---|---|---|---|
 | ff_hot x=0.5 | 256 / 256 | 317.252 / 317.252 | 255.940 / 255.940 | +0.000 | yes |
-| ss_cold x=-0.5 | 769 / 769 | 317.252 / 317.252 | 769.144 / 769.148 | +0.004 | yes |
+| ss_cold x=-0.5 | 769 / 769 | 317.252 / 317.252 | 769.148 / 769.144 | +0.004 | yes |
 | ss_cold x=0.5 | 257 / 257 | 317.252 / 317.252 | 257.300 / 257.300 | +0.000 | yes |
 | tt x=0.5 | 256 / 256 | 317.252 / 317.252 | 255.780 / 255.780 | +0.000 | yes |
 

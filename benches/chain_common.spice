@@ -36,4 +36,4 @@ xdut   vdda vddd 0 vcm e1 e2 clk rst_n pd
 .save v(pd) v(valid) v(code9) v(code8) v(code7) v(code6) v(code5)
 +     v(code4) v(code3) v(code2) v(code1) v(code0) i(vdda) i(vddd)
 +     v(xdut.vcv) v(xdut.vdet) v(xdut.vref) v(xdut.ib_cv)
-+     v(vcm) v(xdut.tops_t) v(xdut.cmpclk_t)
++     v(vcm) v(xdut.trk_t) v(xdut.tops_t) v(xdut.cmpclk_t)

@@ -25,6 +25,10 @@ def figures(raw_path, x, limit):
     }
     ratio, _, _ = codes.code_ratio(plot)
     result["ratio_lsb"] = ratio
+    settling = codes.settling(plot)
+    result["settle_lsb"] = settling.worst_lsb
+    result["settle_hold_lsb"] = settling.hold_lsb
+    result["settle_release_lsb"] = settling.release_lsb
     result["valid_us"] = 1e6 * (first.time - release)
     settled = codes.first_within(found, x, limit)
     if settled is not None:

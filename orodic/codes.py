@@ -1,5 +1,5 @@
 # ==============================================================================
-# codes.py    Codes, transfer error and wake-up from a chain run
+# codes.py    Codes, transfer error, settling and wake-up from a chain run
 # ==============================================================================
 
 from dataclasses import dataclass
@@ -92,21 +92,18 @@ def edges(plot, name, rising):
 LEAD = 1e-9
 
 
-def code_ratio(plot, vdet="v(xdut.vdet)", vref="v(xdut.vref)", vcm="v(vcm)",
-               top="v(xdut.tops_t)", strobe="v(xdut.cmpclk_t)", valid="v(valid)"):
-    """The first conversion's code before rounding, from the voltages that made it.
-
-    1024*(VDET - VCM)/(VREF - VCM), with VDET taken just before the top plate
-    is released after PD and VREF just before the last comparator strobe
-    ahead of VALID. Returns the ratio and the two times.
-    """
+def _first_after_release(plot, name, what):
+    """The first falling edge of a switch drive after PD."""
     release = release_time(plot)
-    falls = edges(plot, top, rising=False)
+    falls = edges(plot, name, rising=False)
     falls = falls[falls > release]
     if falls.size == 0:
-        raise RawError("the top plate is never released after PD")
-    sample = float(falls[0]) - LEAD
+        raise RawError(f"{what} never comes after PD")
+    return float(falls[0])
 
+
+def _held_reference(plot, sample, vref, vcm, strobe, valid):
+    """VREF - VCM just before the last comparator strobe ahead of VALID, and that time."""
     level = threshold(plot, [valid])
     rises = _crossings(plot["time"], plot[valid], level, rising=True)
     rises = rises[rises > sample]
@@ -122,8 +119,64 @@ def code_ratio(plot, vdet="v(xdut.vdet)", vref="v(xdut.vref)", vcm="v(vcm)",
     held = np.interp(decision, time, plot[vref]) - np.interp(decision, time, plot[vcm])
     if held <= 0.0:
         raise RawError(f"VREF is not above VCM at the last decision ({held:.4g} V)")
+    return float(held), decision
+
+
+def code_ratio(plot, vdet="v(xdut.vdet)", vref="v(xdut.vref)", vcm="v(vcm)",
+               top="v(xdut.tops_t)", strobe="v(xdut.cmpclk_t)", valid="v(valid)"):
+    """The first conversion's code before rounding, from the voltages that made it.
+
+    1024*(VDET - VCM)/(VREF - VCM), with VDET taken just before the top plate
+    is released after PD and VREF just before the last comparator strobe
+    ahead of VALID. Returns the ratio and the two times.
+    """
+    sample = _first_after_release(plot, top, "the top-plate release") - LEAD
+    held, decision = _held_reference(plot, sample, vref, vcm, strobe, valid)
+
+    time = plot["time"]
     sampled = np.interp(sample, time, plot[vdet]) - np.interp(sample, time, plot[vcm])
     return float(FULL_SCALE * sampled / held), sample, decision
+
+
+# The controller holds VREF at count 256 and releases the top plate at 480,
+# both on probe peaks 16 clocks apart, so the two edges give the probe period.
+HOLD_TO_RELEASE_PERIODS = 14
+
+
+@dataclass
+class Settling:
+    hold_lsb: float
+    release_lsb: float
+
+    @property
+    def worst_lsb(self):
+        return max(abs(self.hold_lsb), abs(self.release_lsb))
+
+
+def settling(plot, vdet="v(xdut.vdet)", vref="v(xdut.vref)", vcm="v(vcm)", track="v(xdut.trk_t)",
+             top="v(xdut.tops_t)", strobe="v(xdut.cmpclk_t)", valid="v(valid)"):
+    """VDET's change over the last probe period before the hold and before the top-plate release.
+
+    VDET - VCM is read just before each edge and one probe period earlier, as
+    code_ratio reads it, and each change is given in LSB of the held
+    reference, (VREF - VCM)/1024 at the last decision.
+    """
+    hold = _first_after_release(plot, track, "the hold")
+    release = _first_after_release(plot, top, "the top-plate release")
+    if release <= hold:
+        raise RawError(f"the top plate is released at {release:.6g} s, before the hold at {hold:.6g} s")
+    period = (release - hold) / HOLD_TO_RELEASE_PERIODS
+    held, _ = _held_reference(plot, release - LEAD, vref, vcm, strobe, valid)
+
+    time = plot["time"]
+
+    def change(edge):
+        late, early = edge - LEAD, edge - period - LEAD
+        difference = (np.interp(late, time, plot[vdet]) - np.interp(late, time, plot[vcm])
+                      - np.interp(early, time, plot[vdet]) + np.interp(early, time, plot[vcm]))
+        return float(FULL_SCALE * difference / held)
+
+    return Settling(change(hold), change(release))
 
 
 def first_within(conversions_list, x, limit):

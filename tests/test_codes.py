@@ -115,6 +115,32 @@ def test_ratio_needs_the_top_plate():
 
 
 # ------------------------------------------------------------------------------
+# Settling before the hold and the top-plate release
+# ------------------------------------------------------------------------------
+# VDET takes its levels only at the four reading instants, so a read at the
+# wrong edge, a period off or against the wrong LSB gives another figure.
+@pytest.mark.parametrize("name, hold, release, worst", [
+    ("known_code.raw", 0.3, -0.2, 0.3),
+    ("settle_release.raw", -0.04, 0.12, 0.12),
+])
+def test_known_settling(name, hold, release, worst):
+    result = chain.figures(CASES / name, x=0.5, limit=3.0)
+    assert result["settle_hold_lsb"] == pytest.approx(hold, abs=1e-6)
+    assert result["settle_release_lsb"] == pytest.approx(release, abs=1e-6)
+    assert result["settle_lsb"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_settling_of_the_first_frame():
+    assert chain.figures(CASES / "late_settle.raw", x=0.5, limit=3.0)["settle_lsb"] == pytest.approx(0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["no_track.raw", "no_hold.raw"])
+def test_settling_needs_the_hold(name):
+    with pytest.raises(RawError):
+        chain.figures(CASES / name, x=0.5, limit=3.0)
+
+
+# ------------------------------------------------------------------------------
 # Broken input
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw"])
@@ -123,7 +149,8 @@ def test_broken_raw_is_refused(name):
         read(CASES / name)
 
 
-@pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw", "missing.raw", "no_top_plate.raw"])
+@pytest.mark.parametrize("name", ["truncated.raw", "garbled.raw", "missing.raw", "no_top_plate.raw",
+                                  "no_track.raw", "no_hold.raw"])
 def test_broken_raw_fails_the_command(name):
     run = subprocess.run([sys.executable, "-m", "orodic.chain", str(CASES / name), "--x", "0.5", "--limit", "3"],
                          cwd=ROOT, capture_output=True, text=True)
@@ -138,3 +165,5 @@ def test_command_prints_figures():
     assert run.returncode == 0
     assert "error_lsb = 1" in run.stdout
     assert "wake_us = 311" in run.stdout
+    assert "settle_lsb = 0.3\n" in run.stdout
+    assert "settle_release_lsb = -0.2\n" in run.stdout

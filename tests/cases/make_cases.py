@@ -16,7 +16,8 @@ EDGE = 2e-9
 CLOCK = 625e-9
 VCM = 0.9
 NAMES = (["time", "v(pd)", "v(valid)"] + [f"v(code{bit})" for bit in range(10)] + ["i(vdda)", "i(vddd)"]
-         + ["v(vcm)", "v(xdut.vdet)", "v(xdut.vref)", "v(xdut.tops_t)", "v(xdut.cmpclk_t)"])
+         + ["v(vcm)", "v(xdut.vdet)", "v(xdut.vref)", "v(xdut.trk_t)", "v(xdut.tops_t)", "v(xdut.cmpclk_t)"])
+PERIOD = 16 * CLOCK
 
 
 def _step_wave(times, levels, grid):
@@ -35,20 +36,30 @@ def _frame_times(start):
     return release, start + CLOCK, strobes
 
 
+def _track_times(start):
+    """Start of tracking and the hold of the frame whose VALID rises at start."""
+    hold = start - 250 * CLOCK
+    return hold - 220 * CLOCK, hold
+
+
 def waveforms(codes, valid_times, pd_fall=9e-6, pd_rise=330e-6, stop=335e-6,
-              vdda_ua=50.0, vddd_ua=2.0, sampled=0.1, held=0.4):
+              vdda_ua=50.0, vddd_ua=2.0, sampled=0.1, held=0.4, settle=(0.3, -0.2), hold_falls=True):
     """PD release, then each code driven while VALID is high, with other codes around it.
 
     VDET - VCM is the sampled level only around the top-plate release, and
     VREF - VCM the held level only around the last strobe, so a read at any
-    other edge gives another ratio.
+    other edge gives another ratio. VDET moves by settle (hold, release) in
+    LSB of the held level over the probe period before each of the two edges,
+    and sits elsewhere outside those four instants.
     """
     marks = {0.0, stop, pd_fall, pd_fall + EDGE, pd_rise, pd_rise + EDGE}
     for start in valid_times:
         for offset in (-100e-9, 0.0, 625e-9, 725e-9):
             marks.update({start + offset, start + offset + EDGE})
         release, back, strobes = _frame_times(start)
-        for moment in [release, back] + strobes + [moment + CLOCK / 2 for moment in strobes]:
+        track, hold = _track_times(start)
+        moments = [release, back, track, hold, hold - PERIOD, release - PERIOD]
+        for moment in moments + strobes + [moment + CLOCK / 2 for moment in strobes]:
             marks.update({moment - 300e-9, moment, moment + EDGE, moment + 300e-9})
     grid = np.array(sorted(marks))
     grid = np.union1d(grid, np.linspace(0.0, stop, 120))
@@ -74,21 +85,31 @@ def waveforms(codes, valid_times, pd_fall=9e-6, pd_rise=330e-6, stop=335e-6,
     data["i(vddd)"] = np.full_like(grid, -vddd_ua * 1e-6)
 
     # The top plate sits on VCM (switch drive high) except from its release to
-    # the next frame; the strobe pulses last half a clock.
+    # the next frame; the strobe pulses last half a clock. The track drive
+    # rises some clocks after the frame starts and falls at the hold.
     top_edges, top_levels, strobe_edges, strobe_levels = [], [VDD], [], [0.0]
+    track_edges, track_levels = [], [0.0]
     detector_edges, detector_levels, reference_edges, reference_levels = [], [VCM + 0.2], [], [VCM + 0.5]
+    lsb = held / 1024
     for start in valid_times:
         release, back, strobes = _frame_times(start)
         top_edges += [release, back]
         top_levels += [0.0, VDD]
+        track, hold = _track_times(start)
+        track_edges += [track, hold] if hold_falls else [track]
+        track_levels += [VDD, 0.0] if hold_falls else [VDD]
         for moment in strobes:
             strobe_edges += [moment, moment + CLOCK / 2]
             strobe_levels += [VDD, 0.0]
-        detector_edges += [release - 300e-9, release + 300e-9]
-        detector_levels += [VCM + sampled, VCM + 0.38]
+        readings = [(hold - PERIOD, 0.25), (hold, 0.25 + settle[0] * lsb),
+                    (release - PERIOD, sampled - settle[1] * lsb), (release, sampled)]
+        for moment, level in readings:
+            detector_edges += [moment - 300e-9, moment + 300e-9]
+            detector_levels += [VCM + level, VCM + 0.38]
         reference_edges += [strobes[-1] - 300e-9, strobes[-1] + 300e-9]
         reference_levels += [VCM + held, VCM + 0.2]
     data["v(vcm)"] = np.full_like(grid, VCM)
+    data["v(xdut.trk_t)"] = _step_wave(track_edges, track_levels, grid)
     data["v(xdut.tops_t)"] = _step_wave(top_edges, top_levels, grid)
     data["v(xdut.cmpclk_t)"] = _step_wave(strobe_edges, strobe_levels, grid)
     data["v(xdut.vdet)"] = _step_wave(detector_edges, detector_levels, grid)
@@ -132,17 +153,32 @@ ACCURACY_POINTS = {
 }
 
 
-def accuracy_rows(points, valid_shift=None, code_shift=None):
+# VDET's change before the hold and before the release, chain and tight deck
+ACCURACY_SETTLING = {
+    "tt x=0.5": ((0.121, 0.098), (0.118, 0.102)),
+    "ss_cold x=0.5": ((0.272, 0.231), (0.268, 0.236)),
+    "ff_hot x=0.5": ((0.083, 0.071), (0.081, 0.069)),
+    "ss_cold x=-0.5": ((-0.265, -0.228), (-0.261, -0.233)),
+}
+
+
+def accuracy_rows(points, valid_shift=None, code_shift=None, settling=ACCURACY_SETTLING):
     """Rows of spec/values.csv as the accuracy run writes them; the tight deck's VALID and code may be shifted."""
     rows = ["row,where,value,unit,netlist"]
     for where, (code, valid, fast, tight) in points.items():
         end = "high" if "x=0.5" in where else "low"
         shift = (valid_shift or {}).get(where, 0.0)
         step = (code_shift or {}).get(where, 0)
-        for bench, ratio, valid_time, found in (("chain", fast, valid, code), ("chain_tight", tight, valid + shift, code + step)):
+        fast_settling, tight_settling = settling[where]
+        for bench, ratio, valid_time, found, (hold, release) in (
+                ("chain", fast, valid, code, fast_settling),
+                ("chain_tight", tight, valid + shift, code + step, tight_settling)):
             rows.append(f"{bench}_code_{end},{where},{found},,schematic")
             rows.append(f"{bench}_valid_{end},{where},{valid_time},us,schematic")
             rows.append(f"{bench}_ratio_{end},{where},{ratio},LSB,schematic")
+            rows.append(f"{bench}_settle_{end},{where},{max(abs(hold), abs(release))},LSB,schematic")
+            rows.append(f"{bench}_settle_hold_{end},{where},{hold},LSB,schematic")
+            rows.append(f"{bench}_settle_release_{end},{where},{release},LSB,schematic")
     return rows
 
 
@@ -159,8 +195,17 @@ def write_accuracy_cases():
     late = accuracy_rows(ACCURACY_POINTS, valid_shift={"ss_cold x=0.5": 0.625})
     (HERE / "accuracy_valid.csv").write_text("\n".join(late) + "\n")
 
+    # The hold's change off at one point; the release's off at another, where
+    # the hold's change is the larger and the settling figures still agree
+    for name, where, change in (("settle_hold", "ss_cold x=0.5", ((0.280, 0.231), (0.268, 0.236))),
+                                ("settle_release", "tt x=0.5", ((0.121, 0.090), (0.118, 0.102)))):
+        rows = accuracy_rows(ACCURACY_POINTS, settling=dict(ACCURACY_SETTLING, **{where: change}))
+        (HERE / f"accuracy_{name}.csv").write_text("\n".join(rows) + "\n")
+
     rows = accuracy_rows(ACCURACY_POINTS)
     (HERE / "accuracy_missing.csv").write_text("\n".join(row for row in rows if not row.startswith("chain_tight_ratio_low")) + "\n")
+    (HERE / "accuracy_no_settling.csv").write_text(
+        "\n".join(row for row in rows if not row.startswith("chain_settle_release_high")) + "\n")
     rows[3] = rows[3].replace("256.21", "2#6.21")
     (HERE / "accuracy_garbled.csv").write_text("\n".join(rows) + "\n")
 
@@ -286,6 +331,63 @@ def write_spread_cases():
     spread_step(far, "tt_sample_4", SPREAD_OFFSETS[3] + 3e-3, 20.0)
 
 
+# ------------------------------------------------------------------------------
+# Run folder of the crossings
+# ------------------------------------------------------------------------------
+# Chain points: code, error, ratio and settling
+CROSSINGS_CHAIN = {
+    "ff_hot_low_supply x=-0.5": (774, 6, 773.912, 0.0312),
+    "ff_hot_low_supply x=0.0": (515, 3, 514.870, 0.0441),
+    "ff_hot_low_supply x=0.5": (264, 8, 263.950, 0.0712),
+    "ss_cold_passives_low x=-0.5": (770, 2, 769.804, 0.2831),
+    "ss_cold_passives_low x=0.0": (512, 0, 512.410, 0.2650),
+    "ss_cold_passives_low x=0.5": (257, 1, 257.220, 0.2544),
+}
+CROSSINGS_BLOCKS = {"cv_phase_margin": ("cv_loop", "deg", {"ff_hot_low_supply": 61.19, "ss_cold_passives_low": 64.23}),
+                    "detector_offset": ("detector", "mV", {"ff_hot_low_supply": 2.837, "ss_cold_passives_low": 0.943})}
+
+
+def cells_file(folder, bench, cells, extracted):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* The cells of bench {bench}"]
+    for cell in cells + ["sky130_fd_sc_hd__inv_1"]:
+        if cell in extracted:
+            lines.append(f"* {cell}, extracted by the project")
+        lines += [f"* {cell}", f".subckt {cell} a b", "r1 a b 1k", ".ends"]
+    (folder / "cells.spice").write_text("\n".join(lines) + "\n")
+
+
+def write_crossings_run(name, chain=CROSSINGS_CHAIN, drop_row=None, drop_cells=None, chain_extracted=("cv",)):
+    run = HERE / name
+    shutil.rmtree(run, ignore_errors=True)
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                                           "|---|---|---|---|---|---|---|---|\n")
+    rows = ["row,where,value,unit,netlist"]
+    for row, (bench, unit, values) in CROSSINGS_BLOCKS.items():
+        for corner, value in values.items():
+            rows.append(f"{row},{corner},{value},{unit},{'layout' if bench == 'cv_loop' else 'schematic'}")
+            cells_file(run / "spec" / bench / corner, bench, ["cv"] if bench == "cv_loop" else ["detector"], {"cv"})
+    for where, (code, error, ratio, settle) in chain.items():
+        for row, value, unit in (("transfer_error", error, "LSB"), ("settling", settle, "LSB"),
+                                 ("chain_code", code, ""), ("chain_ratio", ratio, "LSB")):
+            if (row, where) != drop_row:
+                rows.append(f"{row},{where},{value},{unit},schematic")
+        folder = run / "spec" / "chain" / where.replace(" x=", "_x_")
+        if where != drop_cells:
+            cells_file(folder, "chain", ["cv", "bias", "detector", "refhold", "sar_dac", "comparator"], chain_extracted)
+    (run / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+
+
+def write_crossings_cases():
+    write_crossings_run("crossings_run")
+    write_crossings_run("crossings_schematic", chain_extracted=())
+    write_crossings_run("crossings_no_settling", drop_row=("settling", "ss_cold_passives_low x=0.0"))
+    write_crossings_run("crossings_no_cells", drop_cells="ff_hot_low_supply x=-0.5")
+    write_crossings_run("crossings_garbled", chain=dict(CROSSINGS_CHAIN, **{
+        "ff_hot_low_supply x=0.0": (515, "3#", 514.870, 0.0441)}))
+
+
 def main():
     note = "synthetic chain run written by tests/cases/make_cases.py"
     write_ascii(HERE / "known_code.raw", note, waveforms([257], [320e-6]))
@@ -298,6 +400,12 @@ def main():
     without_top = [name for name in NAMES if name != "v(xdut.tops_t)"]
     write_ascii(HERE / "no_top_plate.raw", note, waveforms([257], [320e-6]), without_top)
 
+    # Settling: the larger change in the other phase, no saved track drive, no hold
+    write_ascii(HERE / "settle_release.raw", note, waveforms([257], [320e-6], settle=(-0.04, 0.12)))
+    without_track = [name for name in NAMES if name != "v(xdut.trk_t)"]
+    write_ascii(HERE / "no_track.raw", note, waveforms([257], [320e-6]), without_track)
+    write_ascii(HERE / "no_hold.raw", note, waveforms([257], [320e-6], hold_falls=False))
+
     whole = (HERE / "known_code_binary.raw").read_bytes()
     (HERE / "truncated.raw").write_bytes(whole[: len(whole) - 1000])
 
@@ -305,6 +413,7 @@ def main():
     write_fold_cases()
     write_runtime_cases()
     write_spread_cases()
+    write_crossings_cases()
 
     text = (HERE / "known_code.raw").read_text().splitlines()
     middle = len(text) // 2

@@ -13,9 +13,11 @@ from pathlib import Path
 # Acceptance of the chain deck against the reference at each point
 RATIO_LSB = 0.05
 VALID_NS = 5.0
+SETTLE_LSB = 0.01
 
 BENCHES = ("chain", "chain_tight")
-FIGURES = {"code": "code", "valid": "valid_us", "ratio": "ratio_lsb"}
+FIGURES = {"code": "code", "valid": "valid_us", "ratio": "ratio_lsb",
+           "settle": "settle_lsb", "settle_hold": "settle_hold_lsb", "settle_release": "settle_release_lsb"}
 ENDS = ("high", "low")
 
 
@@ -42,6 +44,28 @@ class Point:
         return (self.fast["code"] == self.tight["code"]
                 and abs(self.valid_difference_ns) <= VALID_NS
                 and abs(self.ratio_difference) <= RATIO_LSB)
+
+
+@dataclass
+class Settling:
+    where: str
+    fast: dict
+    tight: dict
+
+    @property
+    def hold_difference(self):
+        return self.fast["settle_hold"] - self.tight["settle_hold"]
+
+    @property
+    def release_difference(self):
+        return self.fast["settle_release"] - self.tight["settle_release"]
+
+    @property
+    def accepted(self):
+        # Both phases are held, so the larger of the two agrees as well
+        return (abs(self.hold_difference) <= SETTLE_LSB
+                and abs(self.release_difference) <= SETTLE_LSB
+                and abs(self.fast["settle"] - self.tight["settle"]) <= SETTLE_LSB)
 
 
 def read_table(path, names):
@@ -83,16 +107,23 @@ def read_values(path):
     return found
 
 
-def points(found):
-    """Every point with all figures of both decks; a point that lacks one fails."""
-    result = []
+def _complete(found):
     for where, decks in sorted(found.items()):
         for bench in BENCHES:
             missing = sorted(set(FIGURES) - set(decks[bench]))
             if missing:
                 raise AccuracyError(f"{where}: {bench} has no {', '.join(missing)}")
-        result.append(Point(where, decks["chain"], decks["chain_tight"]))
-    return result
+        yield where, decks["chain"], decks["chain_tight"]
+
+
+def points(found):
+    """Every point with all figures of both decks; a point that lacks one fails."""
+    return [Point(*point) for point in _complete(found)]
+
+
+def settlings(found):
+    """The settling figures of both decks at every point; a point that lacks one fails."""
+    return [Settling(*point) for point in _complete(found)]
 
 
 def table(found_points, fast="chain", tight="tight"):
@@ -110,8 +141,24 @@ def table(found_points, fast="chain", tight="tight"):
     return "\n".join(lines)
 
 
-def document(found_points, verdict, run):
-    accepted = all(point.accepted for point in found_points)
+def settling_table(found_settlings):
+    lines = [
+        "| Point | Settling, chain / tight (LSB) | Before the hold, chain / tight (LSB) | Difference (LSB) "
+        "| Before the release, chain / tight (LSB) | Difference (LSB) | Accepted |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for item in found_settlings:
+        fast, tight = item.fast, item.tight
+        lines.append(
+            f"| {item.where} | {fast['settle']:.4f} / {tight['settle']:.4f} "
+            f"| {fast['settle_hold']:+.4f} / {tight['settle_hold']:+.4f} | {item.hold_difference:+.4f} "
+            f"| {fast['settle_release']:+.4f} / {tight['settle_release']:+.4f} | {item.release_difference:+.4f} "
+            f"| {'yes' if item.accepted else 'no'} |")
+    return "\n".join(lines)
+
+
+def document(found_points, found_settlings, verdict, run):
+    accepted = all(item.accepted for item in found_points + found_settlings)
     lines = [
         "# Chain deck against its tight reference",
         "",
@@ -132,6 +179,15 @@ def document(found_points, verdict, run):
         "",
         table(found_points),
         "",
+        "The settling figure is the larger change of VDET − VCM over the last probe",
+        "period before the hold and before the top-plate release, each read 1 ns",
+        "before its edge and one probe period earlier, in LSB of (VREF − VCM)/1024",
+        "at the last decision. It is finer than the deck's tolerance on VDET, so",
+        f"each phase's change must agree with the reference's within {SETTLE_LSB:g} LSB,",
+        "and the settling figure with it.",
+        "",
+        settling_table(found_settlings),
+        "",
         f"The chain deck is {'accepted at every point' if accepted else 'not accepted at every point'}.",
     ]
     return "\n".join(lines) + "\n"
@@ -146,13 +202,16 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        found_points = points(read_values(options.values))
+        found = read_values(options.values)
+        found_points, found_settlings = points(found), settlings(found)
     except AccuracyError as error:
         print(f"accuracy: {error}", file=sys.stderr)
         return 1
-    Path(options.output).write_text(document(found_points, options.verdict, options.run))
+    Path(options.output).write_text(document(found_points, found_settlings, options.verdict, options.run))
     print(table(found_points))
-    return 0 if all(point.accepted for point in found_points) else 1
+    print()
+    print(settling_table(found_settlings))
+    return 0 if all(item.accepted for item in found_points + found_settlings) else 1
 
 
 if __name__ == "__main__":

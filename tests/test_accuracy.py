@@ -18,6 +18,10 @@ def verdicts(name):
     return {point.where: point.accepted for point in accuracy.points(accuracy.read_values(CASES / name))}
 
 
+def settling_verdicts(name):
+    return {item.where: item.accepted for item in accuracy.settlings(accuracy.read_values(CASES / name))}
+
+
 def test_accepted_everywhere():
     found = accuracy.points(accuracy.read_values(CASES / "accuracy_accepted.csv"))
     assert [point.where for point in found] == ["ff_hot x=0.5", "ss_cold x=-0.5", "ss_cold x=0.5", "tt x=0.5"]
@@ -39,16 +43,39 @@ def test_one_point_off(name, where):
     assert all(found.values())
 
 
+def test_settling_accepted_everywhere():
+    found = {item.where: item for item in accuracy.settlings(accuracy.read_values(CASES / "accuracy_accepted.csv"))}
+    assert all(item.accepted for item in found.values())
+    assert found["ss_cold x=0.5"].hold_difference == pytest.approx(0.004, abs=1e-9)
+    assert found["ss_cold x=-0.5"].release_difference == pytest.approx(0.005, abs=1e-9)
+
+
+# The hold's change at ss_cold is 0.012 LSB off, the release's at tt 0.012 LSB
+# off while the larger hold change keeps both decks' settling figure alike.
+@pytest.mark.parametrize("name, where", [
+    ("accuracy_settle_hold.csv", "ss_cold x=0.5"),
+    ("accuracy_settle_release.csv", "tt x=0.5"),
+])
+def test_one_settling_off(name, where):
+    found = settling_verdicts(name)
+    assert found.pop(where) is False
+    assert all(found.values())
+    assert all(verdicts(name).values())
+
+
 def test_valid_difference_in_ns():
     found = accuracy.points(accuracy.read_values(CASES / "accuracy_valid.csv"))
     late = [point for point in found if point.where == "ss_cold x=0.5"][0]
     assert late.valid_difference_ns == pytest.approx(-625.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["accuracy_missing.csv", "accuracy_garbled.csv", "absent.csv"])
+@pytest.mark.parametrize("name", ["accuracy_missing.csv", "accuracy_no_settling.csv", "accuracy_garbled.csv",
+                                  "absent.csv"])
 def test_broken_table_is_refused(name):
     with pytest.raises(accuracy.AccuracyError):
         accuracy.points(accuracy.read_values(CASES / name))
+    with pytest.raises(accuracy.AccuracyError):
+        accuracy.settlings(accuracy.read_values(CASES / name))
 
 
 def run_command(name, output):
@@ -62,10 +89,17 @@ def test_command_writes_the_record(tmp_path):
     assert "is accepted at every point" in (tmp_path / "accuracy.md").read_text()
 
 
-def test_command_fails_on_a_miss_and_still_writes(tmp_path):
-    run = run_command("accuracy_ratio_above.csv", tmp_path / "accuracy.md")
+@pytest.mark.parametrize("name", ["accuracy_ratio_above.csv", "accuracy_settle_release.csv"])
+def test_command_fails_on_a_miss_and_still_writes(tmp_path, name):
+    run = run_command(name, tmp_path / "accuracy.md")
     assert run.returncode == 1
     assert "is not accepted at every point" in (tmp_path / "accuracy.md").read_text()
+
+
+def test_record_gives_the_settling():
+    found = accuracy.read_values(CASES / "accuracy_accepted.csv")
+    text = accuracy.document(accuracy.points(found), accuracy.settlings(found), "SIGNOFF PASS", "a test")
+    assert "| ss_cold x=0.5 | 0.2720 / 0.2680 | +0.2720 / +0.2680 | +0.0040 | +0.2310 / +0.2360 | -0.0050 | yes |" in text
 
 
 def test_command_fails_on_a_broken_table(tmp_path):

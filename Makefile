@@ -73,10 +73,10 @@ flow: setup
 	$(PYTHON) -m orodic.flow
 
 # ------------------------------------------------------------------------------
-# Block benches at the crossings of the ranges, outside CI
+# Block benches and the chain at the crossings of the ranges, outside CI
 # ------------------------------------------------------------------------------
 # The table is written whatever the verdict, and a run that leaves no table
-# fails the target.
+# or no chain figures fails the target.
 crossings: all
 	signoff run crossings/crossings.toml > build/crossings.log 2>&1; \
 	    verdict=$$(tail -n 1 build/crossings.log); \

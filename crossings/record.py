@@ -3,36 +3,141 @@
 # record.py    Writes doc/crossings.md from the crossings run
 # ==============================================================================
 
+import argparse
 import csv
 import datetime
+import math
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "crossings" / "crossings.toml"
 RUN = ROOT / "build" / "signoff" / "crossings"
 OUTPUT = ROOT / "doc" / "crossings.md"
 
+# Rows of the chain and their columns in the chain's table
+CHAIN = {"chain_code": "code", "transfer_error": "error", "chain_ratio": "ratio", "settling": "settle"}
 
-def main():
-    verdict = sys.argv[1] if len(sys.argv) > 1 else "unknown"
-    table = (RUN / "spec" / "table.md").read_text().strip()
-    with open(RUN / "spec" / "values.csv", newline="") as handle:
-        values = list(csv.DictReader(handle))
-    if not table or not values:
-        raise SystemExit("record: the crossings run left an empty table")
+# Comment lines that signoff puts ahead of each cell in a run's cells file
+CELL = re.compile(r"^\* (\S+)$")
+EXTRACTED = re.compile(r"^\* (\S+), extracted by the project$")
 
+
+class RecordError(ValueError):
+    pass
+
+
+class Netlists:
+    """What each run simulated, from the cells file that signoff wrote into its folder.
+
+    The netlist column of values.csv calls a chain with one drawn block a
+    schematic, so the label is taken from the cells themselves.
+    """
+
+    def __init__(self, config, run):
+        settings = tomllib.loads(Path(config).read_text())
+        self.blocks = set(settings["library"]["cells"])
+        self.benches = {row["name"]: row["figure"].partition(".")[0] for row in settings["spec"]}
+        self.run = Path(run)
+        self.labels = {}
+
+    def label(self, row):
+        bench = self.benches.get(row.get("row"))
+        if bench is None:
+            raise RecordError(f"{row.get('row')} is no row of the configuration")
+        folder = self.run / "spec" / bench / re.sub(r"[ =]", "_", row.get("where") or "")
+        if folder not in self.labels:
+            self.labels[folder] = self._read(folder / "cells.spice", bench)
+        return self.labels[folder]
+
+    def _read(self, path, bench):
+        if not path.is_file():
+            raise RecordError(f"{path}: no cells file, so the netlist is unknown")
+        lines = path.read_text().splitlines()
+        if not lines or lines[0].strip() != f"* The cells of bench {bench}":
+            raise RecordError(f"{path}: not the cells file of bench {bench}")
+        present = {match[1] for match in map(CELL.match, lines) if match} & self.blocks
+        extracted = {match[1] for match in map(EXTRACTED.match, lines) if match}
+        if not present:
+            raise RecordError(f"{path}: none of the blocks is in it")
+        if not extracted & present:
+            return "schematic"
+        if present <= extracted:
+            return "extracted layout"
+        return f"{', '.join(sorted(extracted & present))} extracted, other blocks schematic"
+
+
+def chain_points(values, netlists):
+    """Code, error, ratio and settling of every chain point, with its netlist; a point that lacks one fails."""
+    found = {}
+    for row in values:
+        short = CHAIN.get(row.get("row"))
+        if short is None:
+            continue
+        corner, _, place = (row.get("where") or "").partition(" x=")
+        try:
+            x = float(place)
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            raise RecordError(f"{row['row']} at {row.get('where')!r} has no point or no number: {row.get('value')!r}") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{row['row']} at {row['where']} is {value}")
+        point = found.setdefault((corner, x), {"netlist": set()})
+        point[short] = value
+        point["netlist"].add(netlists.label(row))
+    if not found:
+        raise RecordError("the run has no chain figures")
+    for (corner, x), point in found.items():
+        missing = sorted(set(CHAIN.values()) - set(point))
+        if missing:
+            raise RecordError(f"{corner} x={x:g}: the chain has no {', '.join(missing)}")
+        if len(point["netlist"]) != 1:
+            raise RecordError(f"{corner} x={x:g}: the chain's figures come from different netlists")
+        point["netlist"] = point["netlist"].pop()
+    return found
+
+
+def chain_table(points):
     lines = [
-        "# Block benches at the crossings of the ranges",
+        "| Corner | x | Code | Error (LSB) | Ratio (LSB) | Settling (LSB) | Netlist |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for (corner, x), point in points.items():
+        x = f"{x:+g}" if x else "0"
+        lines.append(f"| {corner} | {x} | {point['code']:.0f} | {point['error']:+.0f} | {point['ratio']:.3f} "
+                     f"| {point['settle']:.4f} | {point['netlist']} |")
+    return "\n".join(lines)
+
+
+def document(table, values, points, netlists, verdict):
+    lines = [
+        "# Blocks and chain at the crossings of the ranges",
         "",
         "This file is generated by `make crossings` (crossings/record.py) from",
         f"`signoff run crossings/crossings.toml` of {datetime.date.today().isoformat()},",
         f"whose last line was `{verdict}`. The corners are defined in",
-        "crossings/crossings.toml. Each figure says whether it was simulated",
-        "from the schematic or from the extracted layout.",
+        "crossings/crossings.toml. Each figure says which of its blocks were",
+        "simulated from their folded extraction and which from their schematic,",
+        "as read from the cells that the run simulated. The status column of the",
+        "rows is signoff's own, which calls a run with any block on its schematic",
+        "a schematic run.",
         "",
         "## Rows",
         "",
         table,
+        "",
+        "## Chain",
+        "",
+        "The chain runs from the PD release to its first code at x = −0.5, 0 and +0.5.",
+        "The error is the first code less 1024·C1/(C1+C2), held to the specification's",
+        "8 LSB, and the ratio is 1024·(VDET − VCM)/(VREF − VCM) read at the top-plate",
+        "release and the last decision. The settling figure is the larger change of",
+        "VDET over the last probe period before the hold and before the top-plate",
+        "release, in LSB.",
+        "",
+        chain_table(points),
         "",
         "## Figures at each corner",
         "",
@@ -40,9 +145,33 @@ def main():
         "|---|---|---|---|---|",
     ]
     for row in values:
-        lines.append(f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} | {row['netlist']} |")
-    OUTPUT.write_text("\n".join(lines) + "\n")
+        lines.append(f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} | {netlists.label(row)} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="crossings/record.py")
+    parser.add_argument("verdict", nargs="?", default="unknown", help="last line of the run")
+    parser.add_argument("--config", type=Path, default=CONFIG, help="configuration of the run")
+    parser.add_argument("--run", type=Path, default=RUN, help="folder of the crossings run")
+    parser.add_argument("--output", type=Path, default=OUTPUT, help="Markdown file to write")
+    options = parser.parse_args(argv)
+
+    try:
+        table = (options.run / "spec" / "table.md").read_text().strip()
+        with open(options.run / "spec" / "values.csv", newline="") as handle:
+            values = list(csv.DictReader(handle))
+        if not table or not values:
+            raise RecordError("the crossings run left an empty table")
+        netlists = Netlists(options.config, options.run)
+        points = chain_points(values, netlists)
+        text = document(table, values, points, netlists, options.verdict)
+    except (OSError, KeyError, tomllib.TOMLDecodeError, RecordError) as error:
+        print(f"record: {error}", file=sys.stderr)
+        return 1
+    options.output.write_text(text)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

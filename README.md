@@ -98,7 +98,7 @@ All tests, the unit tests of the Python code and the whole sign-off run:
     make test
 
 The controller through the kit's OpenROAD flow alone (output in build/flow),
-the block benches at the crossings of the ranges, the long records (the
+the block benches and the chain at the crossings of the ranges, the long records (the
 model's, which read the last sign-off run's offset sigmas, and the chain's ten
 mismatch seeds at x = -0.5), the chain deck against its tight reference
 (doc/accuracy.md), the folded C/V extraction against Magic's netlist

@@ -591,18 +591,28 @@ the settling work.
 12 Open items
 -------------
 
-Three items stand in ``signoff/pending``, each with its best figure.
+Four items stand in ``signoff/pending``, each with its best figure.
 
 - The detector's systematic offset reads +0.447 mV at ss_cold against
   ±0.3 mV (sign-off run of 055311e, +0.445 mV in the run of b4438ae), about
   0.9 LSB at x = +0.5. Two attempts are recorded in the design notes (3.16
   and 3.17). The chopped residue also exceeds 0.03 mV, so the next attempt is
   the per-frame auto-zero, which needs its own review before its circuit.
+- The phases do not settle at ss_cold. VDET still moves 0.267 LSB over the
+  last probe period before the hold and 0.126 LSB before the top-plate
+  release at x = +0.5, against 0.05 LSB for each phase at every corner (row
+  settling). These are the chain deck's figures with the folded C/V from
+  ``signoff sim`` on the tree of c367243, where the tight reference deck
+  reads 0.261 and 0.125 LSB. The detector's filter is being redesigned to
+  settle within the 317 µs wake-up at today's ripple.
 - At the crossings of the ranges (doc/crossings.md, ``make crossings``,
   schematic) the detector's offset reaches +2.84 mV at ff, 1.62 V and 85 C,
   and its half-wave loop has 35.5 degrees of phase margin at ss with passives
   low. The array's low-Vt switches leak 0.46 nA into VDET at ff, 1.62 V and
-  85 C, which no row measures yet.
+  85 C, which no row measures yet. The chain now runs at the crossings too,
+  with the folded C/V. At ff, 1.62 V and 85 C with passives low it reads
+  +8 LSB at x = +0.5, at the specification's limit, and one such run is the
+  sign-off row transfer_error_low_supply (``signoff sim`` of the chain there).
 - One chain run takes 3.4 minutes of one thread alone at tt against the 1.5
   minutes aimed at (3.3 minutes with the folded C/V and five other runs
   beside it). Three recorded attempts cut the Newton iterations to 0.37 to

@@ -58,9 +58,10 @@ them).
 | Detector offset at VDET | ±0.3 mV | +0.447 mV, unmet | ss_cold | detector, schematic |
 
 The detector's offset at ss_cold and at the crossings of the ranges
-(doc/crossings.md) is open, and so is the time of one chain run (3.3 to 3.4
-minutes of one thread against the 1.5 aimed at). Both stand in
-`signoff/pending` with their reasons.
+(doc/crossings.md) is open, and so are the settling of VDET at ss_cold
+(0.267 LSB over the last probe period before the hold against 0.05 LSB) and
+the time of one chain run (3.3 to 3.4 minutes of one thread against the 1.5
+aimed at). All stand in `signoff/pending` with their reasons.
 
 The whole of `.ci/run` ran on two fresh clones of commit 055311e with an
 empty HOME, side by side on 2026-12-24 (`/usr/bin/time -v`, user plus system

@@ -22,6 +22,11 @@ MINIMUM_WIDTH = 0.42
 WIRE_LOAD = {9: 32, 8: 16, 7: 8, 6: 4}
 MINIMUM_LOAD = 2
 
+# The off PMOS sample switches see VDET only 0.34 V below their gate at 1.62 V.
+# At l = 0.35 they drew 0.48 nA from VDET at ff, 1.62 V and 85 C, a sag of
+# 0.48 mV through the ladder in the total phase; at l = 0.5 they draw 0.03 nA.
+SAMPLE_PMOS_LENGTH = 0.5
+
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -38,8 +43,9 @@ def junctions(width):
     return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
 
 
-def switch(name, drain, gate, source, pmos, width):
-    model, bulk, length = (PFET, "VDDA", 0.35) if pmos else (NFET, "VSS", 0.15)
+def switch(name, drain, gate, source, pmos, width, length=None):
+    model, bulk, shortest = (PFET, "VDDA", 0.35) if pmos else (NFET, "VSS", 0.15)
+    length = length or shortest
     return (f"{name:<6} {drain:<5} {gate:<7} {source:<4} {bulk:<4} {model} "
             f"w={number(width)} l={number(length)} {junctions(width)}")
 
@@ -109,7 +115,7 @@ def bottom_switches():
         lines += [
             f"* bit {bit}",
             switch(f"xms{bit}n", plate, "SAMP", "VDET", False, width),
-            switch(f"xms{bit}p", plate, "SAMPB", "VDET", True, width),
+            switch(f"xms{bit}p", plate, "SAMPB", "VDET", True, width, SAMPLE_PMOS_LENGTH),
             switch(f"xmr{bit}p", plate, f"REFB{bit}", "VREF", True, width),
             switch(f"xmc{bit}n", plate, f"CM{bit}", "VCM", False, width),
             switch(f"xmc{bit}p", plate, f"CMB{bit}", "VCM", True, width),
@@ -117,7 +123,7 @@ def bottom_switches():
     lines += [
         "* dummy unit",
         switch("xmsdn", "botd", "SAMP", "VDET", False, MINIMUM_WIDTH),
-        switch("xmsdp", "botd", "SAMPB", "VDET", True, MINIMUM_WIDTH),
+        switch("xmsdp", "botd", "SAMPB", "VDET", True, MINIMUM_WIDTH, SAMPLE_PMOS_LENGTH),
         switch("xmcdn", "botd", "SAMPB", "VCM", False, MINIMUM_WIDTH),
         switch("xmcdp", "botd", "SAMP", "VCM", True, MINIMUM_WIDTH),
         "* half unit",

@@ -24,11 +24,12 @@ rpark  parksrc  park 50
 vparkb parkbsrc 0 pwl(0 0 5u 0 5.002u {vdd})
 rparkb parkbsrc parkb 50
 
-* Count 0 (a probe peak) is at tzero. CHOP changes on the falling clock edges
-* from the first one after count 0, so it is low at every even count.
-vchop  chopsrc  0 pulse(0 {vdd} {tzero+tclk/2-1n} 2n 2n {tclk-2n} {2*tclk})
+* Count 0 (a probe peak) is at tzero. CHOP runs at CLK/4 and changes on the
+* falling clock edges, high from the middle of count 1 to the middle of count 3,
+* so it is low at every count that is a multiple of 4.
+vchop  chopsrc  0 pulse(0 {vdd} {tzero+3*tclk/2-1n} 2n 2n {2*tclk-2n} {4*tclk})
 rchop  chopsrc  chop 50
-vchopb chopbsrc 0 pulse({vdd} 0 {tzero+tclk/2-1n} 2n 2n {tclk-2n} {2*tclk})
+vchopb chopbsrc 0 pulse({vdd} 0 {tzero+3*tclk/2-1n} 2n 2n {2*tclk-2n} {4*tclk})
 rchopb chopbsrc chopb 50
 
 vvcm   vcmsrc 0 {vcm}

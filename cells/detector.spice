@@ -61,14 +61,22 @@ xrfd  rfcd rfde VSS sky130_fd_pr__res_high_po w=0.35 l=199
 xrfe  rfde rfef VSS sky130_fd_pr__res_high_po w=0.35 l=199
 xrff  rfef NS   VSS sky130_fd_pr__res_high_po w=0.35 l=199
 xcf   SUM  NS   sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* Lossy integrator: 2.5 pF through 400k across Rf, a pole at 4 us and a zero at
+* 1 us. SUM carries the mean and a third of the ripple, so it peaks 0.47 V
+* above VCM instead of 0.6 V, and the ladder behind it can be fast. The 400k
+* keeps the loop's feedback factor near 0.35 at high frequency.
+xcs   NS   cs   sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
+xrsa  cs   rsab VSS sky130_fd_pr__res_high_po w=0.35 l=199
+xrsb  rsab SUM  VSS sky130_fd_pr__res_high_po w=0.35 l=199
 
 * ------------------------------------------------------------------------------
 * RC^2 low-pass
 * ------------------------------------------------------------------------------
-* 250k and 32 pF, then 1 MOhm into the 8 pF load: slowest pole 12.8 us at tt
-xrl1  SUM  FIL  VSS sky130_fd_pr__res_high_po w=0.35 l=239.2
+* 125k and 32 pF, then 600k into the 8 pF load, behind the summing stage's
+* pole: slowest pole 7.2 us at tt
+xrl1  SUM  FIL  VSS sky130_fd_pr__res_high_po w=0.35 l=119.6
 xcl1  FIL  VSS  sky130_fd_pr__cap_mim_m3_1 w=126.5 l=126.5
-xrl2  FIL  VDET VSS sky130_fd_pr__res_high_po w=0.35 l=1002
+xrl2  FIL  VDET VSS sky130_fd_pr__res_high_po w=0.35 l=601.2
 
 * ------------------------------------------------------------------------------
 * Park switches
@@ -161,8 +169,9 @@ xsn1  m    m    Q    Q    sky130_fd_pr__nfet_01v8_lvt w=20 l=1    ad=5.8 as=5.8 
 xsn2  m    m    Q    Q    sky130_fd_pr__nfet_01v8_lvt w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsn3  m    m    Q    Q    sky130_fd_pr__nfet_01v8_lvt w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* Miller compensation, 0.31 pF for 21 MHz at ss_cold, RZ of 95 kOhm
-xcc   cz   x    sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+* Miller compensation, 0.51 pF and RZ of 95 kOhm: 50.7 degrees with the diode
+* conducting at ss, 1.62 V, -40 C with passives low, where 0.31 pF gave 35.5
+xcc   cz   x    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrz   P    cz   VSS sky130_fd_pr__res_high_po w=0.35 l=95
 
 * Power-down
@@ -226,8 +235,8 @@ xms2  OUT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 xms3  OUT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms4  OUT  NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller compensation
-xcc   cz   x    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* Miller compensation, 0.8 pF against the integrator's feedback factor
+xcc   cz   x    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrz   OUT  cz   VSS sky130_fd_pr__res_high_po w=0.35 l=80
 
 * Power-down

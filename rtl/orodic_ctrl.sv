@@ -174,14 +174,15 @@ module orodic_ctrl (
     // -------------------------------------------------------------------------
     // Detector chopper
     // -------------------------------------------------------------------------
-    // CHOP changes on the falling edge, half a clock away from every frame
-    // event, and is low around every even count, so the hold (256) and the
-    // top-plate release (480) see the same chop state.
+    // CHOP runs at CLK/4 and changes on the falling edge, half a clock away
+    // from every frame event. It is high from the middle of count 4k+1 to the
+    // middle of count 4k+3, so the hold (256) and the top-plate release (480)
+    // see the same chop state.
     always_ff @(negedge clk or posedge asleep) begin
         if (asleep)
             chop <= 1'b0;
         else
-            chop <= !count[0];
+            chop <= count[0] ^ count[1];
     end
 
     // -------------------------------------------------------------------------

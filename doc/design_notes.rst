@@ -181,6 +181,56 @@ that each note names.
     the body-effect stack of 3.16 is kept; with three corners and two
     mismatch sets of the chain verified on it, detector_offset stays open.
 
+3.18 Curvature at ff, 1.62 V and 85 C
+    The detector's levels at eight amplitudes from 0 to 0.45 V (the
+    ``detector`` bench's reading at the last two probe peaks, in an
+    exploration deck that is not kept, schematic) show two mechanisms. The
+    stack fixes the product of the two diodes' currents, so the off diode
+    carries about I_x^2/I_on while the other conducts, and that leak flows
+    through R2. It falls as the amplitude grows and raises the small levels
+    most: the level at zero input is 5.6 mV at tt and 21 mV there, where the
+    crossover current I_x is 9.0 nA against 2.4 nA at tt and 4.7 nA at ff,
+    1.98 V and 85 C. I_x follows the supply through the clamp's body, which
+    sits on VDDA while the stack has none. The top levels were also
+    compressed at every 1.62 V corner: the 0.45 V level lay 0.75 to 1.6 mV
+    below the line through the 0.1 V and 0.4 V levels, and not at 1.98 V,
+    because the summing stage's output had to reach 1.5 V at the full-wave
+    peaks. The second mechanism bent the line that the offset is read from,
+    and the first moved the whole transfer.
+
+3.19 Summing stage as a lossy integrator (attempt 3)
+    A capacitor of 2.5 pF through 400 kOhm across Rf places a pole at 4 us
+    ahead of the ladder. SUM carries the mean and a third of the ripple, so
+    its peak falls from 0.6 V to about 0.47 V above VCM, and the ladder
+    behind it is 125 kOhm and 32 pF, then 600 kOhm into the 8 pF load, with
+    the ripple unchanged (0.96 % at tt) and the slowest pole at 7.2 us at
+    tt instead of 13.3 us. The review of this change (design review,
+    section 10) showed that the capacitor alone took the summing loop's
+    margin to 13.9 degrees at ss, 1.62 V, -40 C with passives low, because
+    its feedback factor rose towards 1 at high frequency. The 400 kOhm in
+    series holds that factor near 0.35, and the summing op-amp's Miller
+    capacitor grew from 0.39 to 0.8 pF: 49.9 degrees there. The half-wave
+    op-amp's Miller capacitor grew from 0.31 to 0.51 pF, which lifted the
+    half-wave loop from 35.5 to 50.7 degrees at that crossing. The offset
+    then reads -0.22, +0.18 and +0.29 mV at tt, ss_cold and ff_hot, but
+    +2.56 mV at ff, 1.62 V and 85 C, +0.82 mV at ss, 1.62 V, -40 C with
+    passives low and -0.49 mV at ff, 1.98 V, 85 C with passives high
+    (``detector``, schematic). The compression is gone (the code error at
+    x = -0.5 fell from 2.11 to 0.53 LSB at ff, 1.62 V and 85 C), but the
+    leak of note 3.18 is not. The review also showed that moving the clamp's
+    n-well to its own source, proposed with this change, would make the
+    crossover current follow the bias current across the resistor corners
+    rather than the offset's null, so it was not built; the pre-bias stays
+    that of note 3.16, and detector_offset stays open at the crossings.
+
+3.20 CHOP at CLK/4 behind the new pole
+    With the summing stage's pole the 400 kHz chop residue passes about a
+    third as much as in the trial of note 10.5. At CLK/4 the offsets read
+    -0.06, +0.35 and +0.33 mV at tt, ss_cold and ff_hot against -0.10,
+    +0.41 and +0.23 mV at CLK/2 with the same filter and the earlier Miller
+    capacitors (``detector``, schematic), so CHOP runs at CLK/4. It halves
+    the chopper events of every chain run.
+
 4 Reference hold
 ----------------
 
@@ -276,9 +326,14 @@ that each note names.
     counts.
 
 5.9 Array switches leak into VDET at ff, 1.62 V and 85 C
-    The array's low-Vt PMOS sample and reference switches leak 0.46 nA into
-    VDET there, a sag of 0.46 mV through the detector's 1 MOhm. It is open,
-    and listed with the crossings.
+    The array's low-Vt PMOS sample switches drew 0.48 nA from VDET at 1.28 V
+    there (``array_leak``, schematic), a sag of 0.48 mV through the
+    detector's 1 MOhm in the total phase, which the hold keeps and the C1
+    phase does not see. Their gates sit only 0.34 V above VDET at 1.62 V.
+    At l = 0.5 instead of 0.35 they draw 0.033 nA there and at most
+    0.011 nA at the sign-off corners. The sampling path's time constant
+    stays far below the ripple's period, because VDET is sampled through
+    the ladder's 600 kOhm. The row array_leak holds the current to 0.1 nA.
 
 6 Mismatch
 ----------

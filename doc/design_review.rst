@@ -666,3 +666,65 @@ it was built. Its findings and their status are below.
        frame's counts taken from the controller's RTL.
      - chain, make crossings
      - Open, with W1.
+
+10 Review of the detector's filter and pre-bias change
+------------------------------------------------------
+
+The change to the detector (a lossy-integrator summing stage, a faster ladder,
+CHOP at CLK/4 and the clamp's n-well moved to its own source) was read by one
+reviewer with no part in it, given the specification, the plan and the change,
+before the circuit was designed. The reviewer ran the summing loop with the
+proposed capacitor, operating points of the clamp over supply and corners,
+and the filter's arithmetic. Its findings and their status are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - A 1.7 pF capacitor across Rf alone raises the summing loop's
+       feedback factor from about 0.3 to above 0.85 at high frequency, and
+       its phase margin falls to 13.9 degrees at ss, 1.62 V, -40 C with
+       passives low (24 to 28 degrees at the other corners).
+     - serious
+     - Keep the high-frequency feedback factor near today's, or
+       re-compensate the summing op-amp, and show at least 45 degrees at
+       every corner and crossing.
+     - detector_loop, make crossings
+     - Fixed. 400 kOhm in series with the 2.5 pF holds the factor near
+       0.35 and the Miller capacitor is 0.8 pF: the summing loop reads
+       49.9 degrees at that crossing and 59.2 at tt (design notes, 3.19).
+   * - G2
+     - With the clamp's n-well on its own source the crossover current no
+       longer follows the supply (17.8 to 18.6 nA from 1.62 to 1.98 V) but
+       follows the bias current across the resistor corners, while the
+       offset's null does not, so the offsets would spread over about
+       1.6 mV.
+     - serious
+     - Make the pre-bias follow what sets the null, and show it with the
+       detector bench at every corner and crossing before adopting it.
+     - detector, make crossings
+     - The n-well change was not built. The pre-bias of design notes 3.16
+       stays, and detector_offset stays open at the crossings with its
+       figures in signoff/pending.
+   * - G3
+     - Cutting the crossover current back to about 3 nA with the clamp's
+       n-well on P needs a stack about six times larger on each side, whose
+       wells would load the half-wave output.
+     - moderate
+     - Size the stack first and show the half-wave margin with its wells
+       at every corner.
+     - detector_loop
+     - Not built, with G2.
+
+The reviewer found the rest sound: the summing output's peak of 0.47 V above
+VCM with the pole, the ripple of the new filter (+0.7 % against the old), its
+settling over a 137.5 us phase from the park and from the total level, the
+equal chop state at counts 256 and 480 at CLK/4, the current and the
+power-down paths.

@@ -72,7 +72,7 @@ xrsb  rsab SUM  VSS sky130_fd_pr__res_high_po w=0.35 l=199
 * ------------------------------------------------------------------------------
 * RC^2 low-pass
 * ------------------------------------------------------------------------------
-* 125k and 32 pF, then 600k into the 8 pF load, behind the summing stage's
+* 120k and 32 pF, then 600k into the 8 pF load, behind the summing stage's
 * pole: slowest pole 7.2 us at tt
 xrl1  SUM  FIL  VSS sky130_fd_pr__res_high_po w=0.35 l=119.6
 xcl1  FIL  VSS  sky130_fd_pr__cap_mim_m3_1 w=126.5 l=126.5

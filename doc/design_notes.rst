@@ -202,7 +202,7 @@ that each note names.
     A capacitor of 2.5 pF through 400 kOhm across Rf places a pole at 4 us
     ahead of the ladder. SUM carries the mean and a third of the ripple, so
     its peak falls from 0.6 V to about 0.47 V above VCM, and the ladder
-    behind it is 125 kOhm and 32 pF, then 600 kOhm into the 8 pF load, with
+    behind it is 120 kOhm and 32 pF, then 600 kOhm into the 8 pF load, with
     the ripple unchanged (0.96 % at tt) and the slowest pole at 7.2 us at
     tt instead of 13.3 us. The review of this change (design review,
     section 10) showed that the capacitor alone took the summing loop's

@@ -48,6 +48,8 @@ module orodic_model (
     real cl1_pf           = 32.0;     // passives
     real rl2_kohm         = 1000.0;   // passives
     real cload_pf         = 8.0;      // passives
+    real rsum_kohm        = 200.0;    // passives, one unit of the summing stage
+    real cs_pf            = 2.5;      // passives
     real det_offset_mv    = 0.0;      // detector
     real det_gain_err_pct = 0.0;      // detector
     real det_ripple_pct   = 0.1;      // detector
@@ -73,6 +75,8 @@ module orodic_model (
         plusarg("cl1_pf", cl1_pf);
         plusarg("rl2_kohm", rl2_kohm);
         plusarg("cload_pf", cload_pf);
+        plusarg("rsum_kohm", rsum_kohm);
+        plusarg("cs_pf", cs_pf);
         plusarg("det_offset_mv", det_offset_mv);
         plusarg("det_gain_err_pct", det_gain_err_pct);
         plusarg("det_ripple_pct", det_ripple_pct);
@@ -191,11 +195,27 @@ module orodic_model (
     // -------------------------------------------------------------------------
     // The rectifier gives G times the mean of |a cos + d| over a probe period,
     //     (2/pi) (sqrt(a^2 - d^2) + d asin(d/a))   for |d| < a,
-    // plus its offset at VDET. The RC^2 ladder then settles to that mean:
-    //     C1 dv1/dt = (m - v1)/R1 - (v1 - v2)/R2,   CL dv2/dt = (v1 - v2)/R2,
+    // plus its offset at VDET. The summing stage passes that mean through
+    // Cs in series with Rs across its feedback resistor Rf,
+    //     s = k m + (1 - k) u,   (Rf + Rs) Cs du/dt = m - u,   k = Rs/(Rf + Rs),
+    // and the RC^2 ladder settles to s:
+    //     C1 dv1/dt = (s - v1)/R1 - (v1 - v2)/R2,   CL dv2/dt = (v1 - v2)/R2,
     // and carries the ripple at twice the probe frequency, whose size is the
     // bench's and whose phase is the ladder's.
     real v1, v2;             // FIL and VDET less VCM, ripple excluded
+    real u;                  // the summing stage's lagging part
+
+    // Summing stage's feedback and series resistors, in 200 kOhm units
+    localparam real SUM_FEEDBACK_UNITS = 6.0;
+    localparam real SUM_SERIES_UNITS   = 2.0;
+
+    function automatic real sum_share();
+        return SUM_SERIES_UNITS/(SUM_FEEDBACK_UNITS + SUM_SERIES_UNITS);
+    endfunction
+
+    function automatic real sum_tau();
+        return (SUM_FEEDBACK_UNITS + SUM_SERIES_UNITS)*rsum_kohm*1.0e3*cs_pf*1.0e-12;
+    endfunction
 
     function automatic real rectified_mean(input real a, input real d);
         real size;
@@ -223,9 +243,9 @@ module orodic_model (
         d2 = ((a1 - a2)/r2)/cl;
     endtask
 
-    // Angle of the ladder's response at twice the probe frequency
+    // Angle of the summing stage and ladder at twice the probe frequency
     function automatic real ladder_angle();
-        real w, r1, c1, r2, cl, dr, di;
+        real w, r1, c1, r2, cl, dr, di, lead, lag;
         w  = 4.0*PI*FPROBE;
         r1 = rl1_kohm*1.0e3;
         c1 = cl1_pf*1.0e-12;
@@ -234,7 +254,9 @@ module orodic_model (
         // 1 / ((1 + s r1 c1)(1 + s r2 cl) + s r1 cl)
         dr = 1.0 - w*w*r1*c1*r2*cl;
         di = w*(r1*c1 + r2*cl + r1*cl);
-        return -$atan2(di, dr);
+        lead = $atan(w*sum_share()*sum_tau());
+        lag  = $atan(w*sum_tau());
+        return lead - lag - $atan2(di, dr);
     endfunction
 
     function automatic real vdet(input real t);
@@ -254,6 +276,7 @@ module orodic_model (
         vdc = 0.0;
         v1  = 0.0;
         v2  = 0.0;
+        u   = 0.0;
         h   = STEP*1.0e-9;
         forever begin
             #(STEP);
@@ -262,9 +285,12 @@ module orodic_model (
             if (phase == PARKED) begin
                 v1 = 0.0;
                 v2 = 0.0;
+                u  = 0.0;
             end else begin
                 vdc = vdc*$exp(-h/(rf_mohm*1.0e6*cf_pf*1.0e-12));
                 m = detector_target();
+                u = m + (u - m)*$exp(-h/sum_tau());
+                m = sum_share()*m + (1.0 - sum_share())*u;
                 ladder_slope(m, v1, v2, d1a, d2a);
                 e1 = v1 + h*d1a;
                 e2 = v2 + h*d2a;

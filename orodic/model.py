@@ -16,7 +16,8 @@ SOURCES = ("rtl/orodic_ctrl.sv", "model/orodic_model.sv", "model/orodic_run.sv")
 BLOCKS = {
     "passives": ("benches/passives.sp", {
         "rf_mohm": "rf_mohm", "cf_pf": "cf_pf", "rl1_kohm": "rl1_kohm",
-        "cl1_pf": "cl1_pf", "rl2_kohm": "rl2_kohm", "cload_pf": "cload_pf"}),
+        "cl1_pf": "cl1_pf", "rl2_kohm": "rl2_kohm", "cload_pf": "cload_pf",
+        "rsum_kohm": "rsum_kohm", "cs_pf": "cs_pf"}),
     "cv_loop": ("benches/cv_loop.sp", {
         "dc_gain_db": "dc_gain_db", "gbw_mhz": "gbw_mhz"}),
     "detector": ("benches/detector.sp", {

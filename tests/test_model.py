@@ -35,7 +35,7 @@ def test_garbled_figure_is_missing():
 # ------------------------------------------------------------------------------
 LOGS = {
     "passives": "rf_mohm = 3.3\ncf_pf = 10\nrl1_kohm = 250\ncl1_pf = 32\n"
-                "rl2_kohm = 1000\ncload_pf = 8\n",
+                "rl2_kohm = 1000\ncload_pf = 8\nrsum_kohm = 200\ncs_pf = 2.5\n",
     "cv_loop": "dc_gain_db = 70\ngbw_mhz = 9.6\n",
     "detector": "offset_mv = -0.08\ngain_error_pct = -1\nripple_pct = 0.97\n",
     "refhold": "offset_low_mv = -0.002\noffset_high_mv = -0.02\n",
@@ -48,7 +48,7 @@ def test_parameters_are_renamed_for_the_model():
     assert params["det_offset_mv"] == -0.08
     assert params["hold_high_mv"] == -0.02
     assert params["cmp_full_mv"] == 0.011
-    assert len(params) == 15
+    assert len(params) == 17
 
 
 def test_parameters_fail_without_a_block():

@@ -35,15 +35,18 @@ let amps = vector(2)
 let amps[0] = 0.1
 let amps[1] = 0.4
 let level = vector(2)
+* The run ends on the second peak, read as its last point, because meas
+* misses a computed time at the end of the run by a rounding step.
+let t_last = t_hold - tprobe - 50u
 let i = 0
 while i < 2
   let a = amps[i]
   alterparam amp = $&a
   reset
-  tran 5n 102u 0 20n
+  tran 5n $&t_last 0 20n
   let out = v(vout) - v(vcm)
-  meas tran peak1 find out at=92u
-  meas tran peak2 find out at=102u
+  meas tran peak1 find out at=t_last-tprobe
+  let peak2 = out[length(out) - 1]
   let level[i] = (peak1 + peak2)/2
   let i = i + 1
 end

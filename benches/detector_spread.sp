@@ -28,16 +28,17 @@ svdet  ideal vout           hold 0 precharge
 * ------------------------------------------------------------------------------
 * One run per amplitude on the same instance
 * ------------------------------------------------------------------------------
-* Each level is read at the probe peaks at 92 and 102 us, 50 us earlier than in
-* the detector bench. With the precharge the offset read there stays within
-* 1.3 uV of that bench's at the three corners and over ten seeds at tt.
+* Each level is read at the probe peaks at 52 and 62 us, 90 us earlier than in
+* the detector bench, since the summing stage's pole lets the ladder settle on
+* 7.2 us. With the precharge the offset read there stays within 2 uV of that
+* bench's at the three corners and over ten seeds at tt (doc/spreads.md).
 let amps = vector(2)
 let amps[0] = 0.1
 let amps[1] = 0.4
 let level = vector(2)
 * The run ends on the second peak, read as its last point, because meas
 * misses a computed time at the end of the run by a rounding step.
-let t_last = t_hold - tprobe - 50u
+let t_last = t_hold - tprobe - 90u
 let i = 0
 while i < 2
   let a = amps[i]

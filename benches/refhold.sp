@@ -69,6 +69,9 @@ xdflb  flip_t 0 0 vddd vddd flip_b sky130_fd_sc_hd__inv_1
 * Detector output and hold
 * ------------------------------------------------------------------------------
 vsrc   src  0    {level}
+* The operating point failed at ss_cold once the array's PMOS sample switches
+* grew to l = 0.5, and the transient start left VDET unsettled at the hold.
+.nodeset v(vdet)={level}
 rdet   src  vdet 1meg
 cdet   vdet 0    80f
 

@@ -419,6 +419,15 @@ that each note names.
     The block benches keep reltol 1e-5. The stretch row mismatch_spread_low,
     which gates nothing, moved with its ten chain runs to make records.
 
+8.7 Hold bench without an operating point at ss_cold
+    With the array's PMOS sample switches at l = 0.5 (note 5.9) the refhold
+    bench's operating point failed at ss_cold through gmin and source
+    stepping, and its transient start left VDET 13 mV short of its level
+    at the hold, so the pedestal read 3.01 mV (``refhold``, schematic, and
+    the crossings run). A nodeset of VDET at its level gives the operating
+    point at once and the pedestal reads 0.033 mV there, as before the
+    change.
+
 9 Layout
 --------
 

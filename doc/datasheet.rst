@@ -99,8 +99,9 @@ PD     —          Bias off, switches open, vg, vcv, filter and C_H parked at V
 512    320.0      Next frame, without the park
 ====== ========== ==================================================================
 
-CHOP toggles on every falling CLK edge while the macro is awake and is low at
-the rising edge of every even count. The first code arrives 316.3 us after
+CHOP runs at CLK/4 while the macro is awake. It changes on falling CLK edges
+and is high from the middle of count 4k+1 to the middle of count 4k+3, so it is
+low at the rising edge of every count that is a multiple of 4. The first code arrives 316.3 us after
 count 0, and codes then repeat every 320 us.
 
 4 Electrical characteristics
@@ -185,11 +186,11 @@ are chopped. Nothing is set per part.
 ~~~~~~~~~~~~
 
 Both rectifier op-amps (the half-wave stage and the summing stage) are chopped
-by CHOP at CLK/2. The controller toggles CHOP on every falling CLK edge while
-the macro is awake, so its transitions fall half a clock away from every frame
-event, and CHOP is low at the rising edge of every even count. The hold
-(count 256) and the top-plate release (count 480), 112 chop periods apart,
-therefore see the same chop state. In PD, CHOP is held low.
+by CHOP at CLK/4. The controller changes CHOP on falling CLK edges while the
+macro is awake, so its transitions fall half a clock away from every frame
+event, and CHOP is low at the rising edge of every count that is a multiple of
+4. The hold (count 256) and the top-plate release (count 480), 56 chop periods
+apart, therefore see the same chop state. In PD, CHOP is held low.
 
 Each op-amp keeps its two-stage Miller topology. An input chopper of four
 low-Vt switches ahead of the pair exchanges the pair's gates between the two
@@ -201,11 +202,20 @@ transmission gates because the mirror node moves from about 0.77 V at ss_cold
 to 1.46 V at ff_hot. Every chopper switch is sized by its on-resistance at
 ss_cold.
 
-Each probe half-period is 8 clocks and holds exactly 4 clocks of each chop
-state, so the linear part of an op-amp offset adds nothing to the mean of
-either half, whichever diode conducts. What is left at the summing output is a
-square wave at 800 kHz, which the RC² attenuates to about 8·10⁻⁴ at the
-sampling instants, equal at 256 and 480.
+Each probe half-period is 8 clocks and holds exactly two chop periods, so the
+linear part of an op-amp offset adds nothing to the mean of either half,
+whichever diode conducts. What is left is a square wave at 400 kHz, which the
+summing stage's pole and the RC² attenuate to about 2·10⁻³ at the sampling
+instants, equal at 256 and 480.
+
+The summing stage is a lossy integrator: 2.5 pF in series with 400 kOhm lie
+across its 1.2 MOhm feedback resistor, a pole at 4 us with a zero at 1 us. Its
+output carries the mean of the full-wave signal and a third of its ripple, so
+it peaks about 0.47 V above VCM at the largest input instead of 0.6 V, which
+keeps the top levels uncompressed at 1.62 V. The RC² behind it (120 kOhm and
+32 pF, then 600 kOhm into the 8 pF load) then settles on a slowest pole of
+7.2 us at tt, and each 137.5 us phase settles to a few hundredths of an LSB at
+the same ripple (design notes, 3.19).
 
 Three parts of the detector's offset are not chopped and are bounded by
 design.
@@ -246,9 +256,9 @@ the detector's own code error 1024·V1/Vt at the amplitude pairs of the three
 test points (0.1/0.4, 0.15/0.3 and 0.3/0.4 V).
 
 The chopped op-amps' residual input-referred offset exceeds 0.03 mV at ss_cold
-and ff_hot, so by the offset-scheme review the detector is to move to the
-per-frame auto-zero of ORODIC architecture, section 4, which stores the second
-stage's share too and is reviewed again before its circuit (section 12).
+and ff_hot. With the lossy integrator the offset meets ±0.3 mV at the three
+sign-off corners, but not at the crossings of the ranges, where the diodes'
+crossover current follows the supply and temperature (section 12).
 
 5.2 Comparator
 ~~~~~~~~~~~~~~
@@ -372,11 +382,13 @@ in steps of 25 ns and follows these equations.
   E2 is held at VCM. A change of phase at a probe phase where the two steady
   states differ leaves the difference on Cf as a DC step, which decays with
   Rf·Cf.
-- Detector. The rectifier gives G(1 + gain error) times the mean of
+- Detector. The rectifier gives G(1 + gain error) times the mean m of
   ``|a·cos + d|`` over a probe period, (2/π)(√(a² − d²) + d·asin(d/a)), plus its
-  offset at VDET. The RC² ladder (R1, C1, R2 and the 8 pF load) settles to
-  that mean, and the ripple at twice the probe frequency has the bench's size
-  and the ladder's phase.
+  offset at VDET. The summing stage passes m as k·m + (1 − k)·u, where
+  (Rf + Rs)·Cs·du/dt = m − u and k = Rs/(Rf + Rs). The RC² ladder (R1, C1, R2
+  and the 8 pF load) settles to that, and the ripple at twice the probe
+  frequency has the bench's size and the phase of the summing stage and the
+  ladder.
 - Hold. VREF − VCM is VDET at the hold plus the hold's offset, which includes
   its pedestal, taken linearly between the bench's levels of 0.05 and 0.38 V.
 - Array and comparator. The array holds VDET at the top-plate release. A trial

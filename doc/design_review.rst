@@ -368,10 +368,13 @@ before the circuits were designed, and no requirement was eased.
        0.03 mV input-referred the detector moves to auto-zero with a new
        review.
      - detector_offset at every corner and over 30 seeds
-     - Open. The summing stage's first-stage gain is at least 156, but
-       the half-wave stage's is 58 to 74, and the residual exceeds 0.03 mV
-       input-referred at ss_cold and ff_hot. By this fix the detector moves
-       to auto-zero with a new review, which stands in signoff/pending.
+     - Open at the crossings. The half-wave stage's first-stage gain is 58
+       to 74, and the residual exceeds 0.03 mV input-referred at ss_cold and
+       ff_hot. The auto-zero was not built: with the lossy-integrator
+       summing stage and CHOP at CLK/4 (design notes, 3.19 and 3.20) the
+       offset reads -0.22, +0.18 and +0.29 mV at tt, ss_cold and ff_hot
+       (``detector``, schematic), and the crossings keep it open in
+       signoff/pending.
    * - O3
      - Both crossings fall in the same chop state, so a raw op-amp offset
        shifts them and adds about 1.1 delta squared over Vp at VDET, always
@@ -448,7 +451,11 @@ are below.
        ±3 LSB, and one chain run at ff_hot with the supply at 1.62 V and
        x = +0.5 as an own CI row at 8 LSB.
      - make crossings, own row
-     - Open. Neither is built yet.
+     - Done. ``make crossings`` runs the chain with the folded C/V at the
+       three test points of each crossing, and reads -1 to +5 LSB there
+       (doc/crossings.md); the aim of 3 LSB is missed at ff, 1.62 V, 85 C
+       with +5 LSB at x = +0.5. The row transfer_error_low_supply runs that
+       point in CI (+5 LSB in ``signoff sim`` on c1dea17).
    * - V2
      - At that crossing the whole error is in VDET, and the detector's
        transfer is not a line there, so its two-level offset does not
@@ -457,7 +464,11 @@ are below.
      - The detector's error at every amplitude of the three test points
        (error_*_lsb) within budget at every corner and crossing.
      - detector error_*_lsb
-     - Open.
+     - Rows detector_error_high, _mid and _low hold the code error at
+       0.6 LSB, met at tt, ss_cold and ff_hot. The mechanisms are in design
+       notes 3.18: the lossy integrator removed the compression of the top
+       levels, and the crossover leak still gives up to +5.3 LSB at
+       x = +0.5 at that crossing, listed in signoff/pending.
    * - V3
      - The half-wave loop has 35.5 degrees of phase margin at ss, 1.62 V,
        -40 C with passives low.
@@ -465,7 +476,9 @@ are below.
      - Rectifier phase margin of at least 45 degrees at every corner and
        crossing.
      - detector_loop in make crossings
-     - Open, listed in signoff/pending under crossings.
+     - Fixed. The half-wave op-amp's Miller capacitor grew to 0.51 pF:
+       both rectifier loops read at least 49.9 degrees at every corner and
+       crossing (``detector_loop``, doc/crossings.md, design notes 3.19).
    * - V4
      - .ci/run needs 232 CPU-minutes, 85 % of it in 23 chain runs, so a
        2-core machine may not land it in 120 minutes.
@@ -473,8 +486,10 @@ are below.
      - CI at most 150 CPU-minutes, measured per bench; one chain run at most
        1.5 minutes of one thread at tt.
      - CI time record, datasheet section 11
-     - CI budget met (R11). One chain run still takes 3.3 to 3.4 min of one
-       thread at tt, listed as chain-time in signoff/pending.
+     - CI budget met (R11). CHOP at CLK/4 halves the chopper events
+       (design notes, 3.20); one chain run at tt still takes longer than
+       1.5 min of one thread, listed as chain-time in signoff/pending with
+       its figure.
    * - V5
      - The chain deck's note put its numerical error at 0.007 LSB with the
        LSB taken from ground, VREF/1024.
@@ -529,7 +544,10 @@ findings and their status are below.
      - The hold, the comparator and the array are drawn first, the detector
        once it meets 50 degrees and ±0.2 mV on the schematic.
      - drawing order of the plan
-     - Planned. No further block is drawn yet.
+     - Planned. No further block is drawn yet. The detector's rows do not
+       yet meet 50 degrees and ±0.2 mV at the crossings (the summing loop
+       reads 49.9 degrees at ss, 1.62 V, -40 C with passives low, and the
+       offset +2.57 mV at ff, 1.62 V, 85 C), so it stays last.
    * - B4
      - Code noise from the code's repeatability cannot see a sigma below
        about 0.3 LSB, and noise sources between blocks would be ideal
@@ -566,7 +584,13 @@ where no row looks. Its findings and their status are below.
        0.05 LSB at every corner, as an own row read from the chain run, with
        the wake-up within 317 us.
      - chain settle figure, make crossings
-     - Open. Not built yet.
+     - Fixed by the summing stage's pole and the faster ladder (design
+       notes, 3.19). The row settling reads at most 0.031 LSB at tt,
+       ss_cold and ff_hot at x = ±0.5 (``signoff sim`` of the chain on
+       c1dea17), with the wake-up at 317.25 us. At the crossings it reaches
+       0.066 LSB at ss, 1.62 V, -40 C with passives low, where VDET still
+       creeps with the C/V's RfCf in the total phase (doc/crossings.md,
+       listed in signoff/pending).
    * - W2
      - The chain deck is at its end, and CI still takes 202 to 239
        CPU-minutes against 150, 38 % of it in the 30-seed offset spreads of
@@ -588,7 +612,8 @@ where no row looks. Its findings and their status are below.
      - serious
      - As V1 to V3.
      - make crossings, own row
-     - Open, as V1 to V3.
+     - As V1 to V3: the chain at the crossings reads at most +5 LSB, and
+       the detector's offset stays open there.
    * - W4
      - A drawn block multiplies the chain's device load: the extracted C/V
        simulates 64 MOSFETs for its schematic's 19.
@@ -657,7 +682,9 @@ it was built. Its findings and their status are below.
      - The figure joins make accuracy and agrees with the tight reference
        within 0.01 LSB before its row lands.
      - make accuracy
-     - Open, with W1.
+     - Done. The chain deck's change before the hold and before the
+       release agree with the tight reference within 0.0068 LSB at the four
+       points (doc/accuracy.md).
    * - F5
      - Longer phases break the wake-up, a uniformly faster ladder raises the
        ripple, and benches carry the frame's counts by hand.
@@ -665,7 +692,12 @@ it was built. Its findings and their status are below.
      - Wake-up within 317 us, a larger ripple shown harmless, and the
        frame's counts taken from the controller's RTL.
      - chain, make crossings
-     - Open, with W1.
+     - Done. The frame is unchanged, so the first code stays at 317.25 us.
+       The ripple rose from 0.97 to 1.04 % at tt and from 1.19 to 1.36 % at
+       ff_hot; the detector's code error at every test point meets 0.6 LSB
+       at the three corners and the chain reads within ±1 LSB there. Every
+       bench takes the frame's counts from the controller's RTL through
+       orodic/frame.py and benches/frame.spice.
 
 10 Review of the detector's filter and pre-bias change
 ------------------------------------------------------

@@ -8,7 +8,7 @@ CONFIG  := signoff/orodic.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 X      ?= 0.5
 
-.PHONY: all setup rtl layout extract unit signoff test chain flow crossings records accuracy fold-check spread-check runtime clean
+.PHONY: all setup rtl frame layout extract unit signoff test chain flow crossings records accuracy fold-check spread-check runtime clean
 
 all: setup rtl extract
 
@@ -30,6 +30,14 @@ rtl: build/rtl/orodic_ctrl.vvp
 build/rtl/orodic_ctrl.vvp: rtl/orodic_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Frame counts for the benches, from the controller's localparams
+# ------------------------------------------------------------------------------
+# benches/frame.spice and benches/logic/orodic_frame.svh are committed, and a
+# unit test fails while either differs from what this writes.
+frame:
+	$(PYTHON) -m orodic.frame
 
 # ------------------------------------------------------------------------------
 # Layout of the C/V converter, with KLayout's Python

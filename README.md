@@ -118,6 +118,11 @@ Every drawn block is laid out, extracted by `signoff extract` and folded to
 its schematic's devices by `make extract` (part of `make all`), and every
 bench simulates the folded netlist in build/folded.
 
+The benches take the controller's frame counts from the localparams of
+rtl/orodic_ctrl.sv through two generated includes, benches/frame.spice and
+benches/logic/orodic_frame.svh. `make frame` writes both again after a change
+of the frame, and a unit test fails while either is out of date.
+
 ## Layout of the repository
 
 | Folder | Contents |

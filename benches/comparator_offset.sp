@@ -14,20 +14,17 @@
 * A 100 ns maximum step gave the same thresholds to the last bisection step
 * as 20 ns at tt (seed 1), ss_cold and ff_hot, in 22 % less time (design
 * notes, 10.4).
-.tran 2n {t506} 0 100n
+.tran 2n {t_done} 0 100n
 
 * ------------------------------------------------------------------------------
 * Threshold search
 * ------------------------------------------------------------------------------
 * Bisection over delta on one instance, so every pass keeps the mismatch draw.
 * Q high after the last decision means TOPR above TOP, so delta is above the
-* threshold. Times as in the .param lines: count 486 at 22.25 us and count
-* 506 at 34.75 us. The nine decisions ahead of the last are checked against
-* the side's pattern on the final pass.
+* threshold. The search's times come from the frame's .csparam lines. The
+* nine decisions ahead of the last are checked against the side's pattern on
+* the final pass.
 .control
-let t486 = 22.25u
-let t506 = 34.75u
-let clk = 625n
 let threshold = vector(2)
 let pattern_errors = 0
 let side = 0
@@ -41,7 +38,7 @@ while side < 2
     alterparam delta = $&middle
     reset
     run
-    meas tran q_end find v(q) at=t506-10n
+    meas tran q_end find v(q) at=t_done-10n
     if q_end > 0.9
       let high = middle
     else
@@ -50,7 +47,7 @@ while side < 2
     if pass eq 10
       let decision = 0
       while decision < 9
-        let t_read = t486 + (2*decision + 2)*clk - 10n
+        let t_read = t_search + (2*decision + 2)*clk - 10n
         meas tran q_early find v(q) at=t_read
         if side eq 0
           if q_early > 0.9

@@ -13,7 +13,7 @@
 .save v(q) v(xcmp.g3p) v(xcmp.g3m) v(xcmp.outa) v(xcmp.outb)
 * Same step and stop as comparator_offset, so that every pass at a given delta
 * takes the same decision as that bench's pass at the same delta.
-.tran 2n {t506} 0 100n
+.tran 2n {t_done} 0 100n
 
 * ------------------------------------------------------------------------------
 * Threshold search
@@ -26,12 +26,9 @@
 * a latch input u from its own threshold. That threshold, in G3, is the same
 * at both transitions, so every pass of either side refines it.
 .control
-* Times as in the .param lines
-let t486   = 22.25u
-let t506   = 34.75u
-let clk    = 625n
-let t_bit1 = t486 + 17*clk
-let t_bit0 = t486 + 19*clk
+* Strobes of bits 1 and 0, from the frame's .csparam lines
+let t_bit1 = t_search + 17*clk
+let t_bit0 = t_search + 19*clk
 let unit   = 0.38/1024
 let step   = 4m/2048
 let limit  = 24
@@ -266,7 +263,7 @@ while open > 0
   reset
   run
 
-  meas tran q_end find v(q) at=t506-10n
+  meas tran q_end find v(q) at=t_done-10n
   let decision = 0
   let sign_now = -1
   if q_end > 0.9
@@ -277,7 +274,7 @@ while open > 0
   meas tran g3m_last find v(xcmp.g3m) at=t_bit0-2n
   meas tran g3p_first find v(xcmp.g3p) at=t_bit1-2n
   meas tran g3m_first find v(xcmp.g3m) at=t_bit1-2n
-  meas tran q_first find v(q) at=t486+18*clk-10n
+  meas tran q_first find v(q) at=t_search+18*clk-10n
 
   * Parting times of OUTA and OUTB after the last and the bit 1 strobes,
   * each in the direction of its decision. Each starts at -1, which a
@@ -341,7 +338,7 @@ while open > 0
   let errors[side] = 0
   let expected = 0
   while expected < 9
-    let t_read = t486 + (2*expected + 2)*clk - 10n
+    let t_read = t_search + (2*expected + 2)*clk - 10n
     meas tran q_early find v(q) at=t_read
     if side eq 0
       if q_early > 0.9

@@ -7,17 +7,33 @@
 .include ../cells/bias.spice
 .include ../cells/refhold.spice
 .include ../cells/sar_dac.spice
+.include benches/frame.spice
 
+* ------------------------------------------------------------------------------
+* Frame
+* ------------------------------------------------------------------------------
+* Times of the controller's counts, the hold at 2 us, with the array's
+* sampling cut to four clocks.
 .param level   = 0.95
+.param clk     = 0.625u
+.param sampled = 4
 .param t_hold  = 2u
-.param t_free  = {t_hold + 0.625u}
-.param t_samp  = {t_hold + 1.25u}
-.param t_top   = {t_hold + 3.75u}
-.param t_send  = {t_top + 0.625u}
-.param t_cm    = {t_top + 1.25u}
-.param t_msb   = {t_top + 3.75u}
+.param t_free  = {t_hold + (count_array_free - count_hold)*clk}
+.param t_samp  = {t_hold + (count_array_samp - count_hold)*clk}
+.param t_top   = {t_hold + (count_array_samp - count_hold + sampled)*clk}
+.param t_send  = {t_top + (count_samp_end - count_top_release)*clk}
+.param t_cm    = {t_top + (count_array_vcm - count_top_release)*clk}
+.param t_msb   = {t_top + (count_search - count_top_release)*clk}
 .param t_final = {t_msb + 5u}
 .param t_end   = {t_final + 20u}
+.param t_droop = {(count_done - count_hold)*clk}
+
+.csparam clk     = {clk}
+.csparam t_hold  = {t_hold}
+.csparam t_msb   = {t_msb}
+.csparam t_final = {t_final}
+.csparam t_end   = {t_end}
+.csparam t_droop = {t_droop}
 
 * ------------------------------------------------------------------------------
 * Supplies, VCM and bias
@@ -99,15 +115,10 @@ xdac   vddref 0 vdet vref vcm top topr samp sampb tops topsb
 * Figures
 * ------------------------------------------------------------------------------
 .control
-* Times as in the .param lines
-let t_hold  = 2u
-let t_top   = t_hold + 3.75u
-let t_msb   = t_top + 3.75u
-let t_final = t_msb + 5u
-let t_end   = t_final + 20u
+* Reading times, from the .csparam lines
 let t_pre   = t_hold - 10n
 let t_held  = t_msb - 0.1u
-let t_check = t_msb + 625n
+let t_check = t_msb + clk
 let t_last  = t_end - 10n
 
 * One instance at both levels, so that both share one mismatch draw
@@ -132,13 +143,13 @@ while pass < 2
   meas tran isup       avg  i(vsup) from=t_final to=t_end
   let error[pass]  = (diff_held - track_pre)*1e3
   let settle[pass] = abs(diff_check - diff_final)*1e3
-  let droop[pass]  = (diff_end - diff_final)*1e3*156.25u/(t_last - t_final)
+  let droop[pass]  = (diff_end - diff_final)*1e3*t_droop/(t_last - t_final)
   let supply[pass] = isup*1e6
   let pass = pass + 1
 end
 
 * The offset keeps the sign of the worse level. Droop is taken over 20 us and
-* scaled to the 250 clocks from the hold to the last decision.
+* scaled to the frame's clocks from the hold to the last decision.
 let offset_low_mv  = error[0]
 let offset_high_mv = error[1]
 if abs(error[0]) > abs(error[1])

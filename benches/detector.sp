@@ -34,15 +34,15 @@ while i < 4
   let a = amps[i]
   alterparam amp = $&a
   reset
-  tran 5n 162u 0 20n
+  tran 5n $&t_hold 0 20n
   let out = v(vout) - v(vcm)
   let idd = -i(vdet)
-  meas tran peak1 find out at=142u
-  meas tran peak2 find out at=152u
-  meas tran avgout avg out from=152u to=162u
-  meas tran maxout max out from=152u to=162u
-  meas tran minout min out from=152u to=162u
-  meas tran avgidd avg idd from=152u to=162u
+  meas tran peak1 find out at=t_hold-2*tprobe
+  meas tran peak2 find out at=t_hold-tprobe
+  meas tran avgout avg out from=t_hold-tprobe
+  meas tran maxout max out from=t_hold-tprobe
+  meas tran minout min out from=t_hold-tprobe
+  meas tran avgidd avg idd from=t_hold-tprobe
   let level[i] = (peak1 + peak2)/2
   let mean[i] = avgout
   let ripple[i] = (maxout - minout)/2/avgout*100

@@ -2,11 +2,15 @@
 * detector_frame.spice    Supplies, controls, input and load of the detector benches
 * ==============================================================================
 
+.include benches/frame.spice
 .param vcm    = 0.9
 .param fprobe = 100k
 .param tclk   = 625n
 .param tzero  = 2u
 .param amp    = 0.1
+.param t_hold = {tzero + count_hold*tclk}
+.csparam t_hold = {t_hold}
+.csparam tprobe = {1/fprobe}
 
 * ------------------------------------------------------------------------------
 * Supplies and controls

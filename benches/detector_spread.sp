@@ -35,15 +35,20 @@ let amps = vector(2)
 let amps[0] = 0.1
 let amps[1] = 0.4
 let level = vector(2)
+* The run stops on the second peak. tran and meas take that time as the same
+* text, because meas misses a computed time at the last point by a rounding
+* step.
+let t_last = t_hold - tprobe - 50u
+set last = "$&t_last"
 let i = 0
 while i < 2
   let a = amps[i]
   alterparam amp = $&a
   reset
-  tran 5n 102u 0 20n
+  tran 5n $last 0 20n
   let out = v(vout) - v(vcm)
-  meas tran peak1 find out at=92u
-  meas tran peak2 find out at=102u
+  meas tran peak1 find out at=t_last-tprobe
+  meas tran peak2 find out at=$last
   let level[i] = (peak1 + peak2)/2
   let i = i + 1
 end

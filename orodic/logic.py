@@ -16,6 +16,7 @@ CONTROLLER = ROOT / "rtl" / "orodic_ctrl.sv"
 MODEL = ROOT / "model" / "orodic_model.sv"
 BENCH = ROOT / "benches" / "logic" / "orodic_ctrl_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic" / "orodic_ctrl_reset_tb.sv"
+FRAME = ROOT / "benches" / "logic" / "orodic_frame.svh"
 CELLS = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd"
 LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 NETLIST = "orodic_ctrl_netlist.v"
@@ -128,7 +129,7 @@ def compile_runs(folder, cells):
     }
     for name, files in sources.items():
         defines = CELL_DEFINES if name.endswith("netlist") else []
-        run(["iverilog", "-g2012", *defines, "-o", str(folder / f"{name}.vvp"), *files],
+        run(["iverilog", "-g2012", *defines, f"-I{FRAME.parent}", "-o", str(folder / f"{name}.vvp"), *files],
             folder / f"{name}.compile.log")
 
 
@@ -165,7 +166,7 @@ def main(argv=None):
         if "PDK_ROOT" not in os.environ:
             raise LogicError("PDK_ROOT is not set")
         cells = Path(os.environ["PDK_ROOT"]) / CELLS
-        for path in (CONTROLLER, MODEL, BENCH, RESET_BENCH, cells / "lib" / LIBERTY,
+        for path in (CONTROLLER, MODEL, BENCH, RESET_BENCH, FRAME, cells / "lib" / LIBERTY,
                      cells / "verilog" / "primitives.v", cells / "verilog" / "sky130_fd_sc_hd.v"):
             if not path.is_file():
                 raise LogicError(f"{path} is missing")

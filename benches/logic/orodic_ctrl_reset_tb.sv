@@ -9,6 +9,9 @@ module orodic_ctrl_reset_tb;
     localparam real CLOCK_NS   = 625.0;
     localparam int  MAX_CLOCKS = 400;
 
+    `include "orodic_frame.svh"
+    localparam int  STARTED    = PARK_END + 4;   // clocks to a started frame
+
     // -------------------------------------------------------------------------
     // Clock, stopped until started
     // -------------------------------------------------------------------------
@@ -112,9 +115,9 @@ module orodic_ctrl_reset_tb;
         #(20.0);
         count_unknown("RST_N released, CLK stopped");
         @(negedge ticker) clock_on = 1'b1;
-        repeat (40) @(posedge clk);
+        repeat (STARTED) @(posedge clk);
         #(20.0);
-        count_unknown("40 clocks after RST_N release");
+        count_unknown($sformatf("%0d clocks after RST_N release", STARTED));
 
         $display("instants = %0d", instants);
         $display("unknown_outputs = %0d", unknown);

@@ -13,8 +13,14 @@ module orodic_ctrl_tb;
     localparam real PROBE_NS   = 10000.0;
     localparam real SETTLE_NS  = 100.0;    // gate delays allowed after an edge
     localparam real SAMPLE_NS  = 156.25;   // outputs sampled a quarter clock after the edge
-    localparam int  FRAME      = 512;
     localparam int  MAX_CLOCKS = 40000;
+
+    // Frame counts, generated from the controller's localparams. The named
+    // checks below hold them to the probe's phases.
+    `include "orodic_frame.svh"
+    localparam int CHECKED   = RESTART + 1;                  // a frame's named checks are done
+    localparam int MIDDLE    = (C1_PHASE + TOP_RELEASE)/2;   // a count in the C1 phase
+    localparam int SEARCHING = (SEARCH + DONE)/2 + 1;        // a count in the search
 
     // -------------------------------------------------------------------------
     // Clock
@@ -108,6 +114,11 @@ module orodic_ctrl_tb;
         return n % FRAME;
     endfunction
 
+    // A comparator strobe follows each trial by one count
+    function automatic bit strobed(input int p);
+        return p > SEARCH && p < DONE && (p - SEARCH) % 2 == 1;
+    endfunction
+
     function automatic string where(input int n);
         return $sformatf("frame %0d count %0d", n / FRAME, n % FRAME);
     endfunction
@@ -164,33 +175,34 @@ module orodic_ctrl_tb;
 
         p          = (n < 0) ? -1 : position(n);
         parked     = (n < 1);
-        after_park = (n >= 36);
+        after_park = (n >= PARK_END);
         if (p == 0)
             clear_frame();
 
-        // search of the bench, from the decisions the controller receives
-        if (p == 486)
+        // search of the bench, from the decisions the controller receives:
+        // a strobe one count after each trial, the next trial one count later
+        if (p == SEARCH)
             search = 10'h200;
-        if (p >= 487 && p <= 505 && p[0])
-            decisions[9 - (p - 487)/2] = cmp;
-        if (p >= 488 && p <= 506 && !p[0]) begin
-            if (!decisions[10 - (p - 486)/2])
-                search[10 - (p - 486)/2] = 1'b0;
-            if (p != 506)
-                search[9 - (p - 486)/2] = 1'b1;
+        if (strobed(p))
+            decisions[9 - (p - SEARCH - 1)/2] = cmp;
+        if (p > SEARCH && p <= DONE && !strobed(p)) begin
+            if (!decisions[10 - (p - SEARCH)/2])
+                search[10 - (p - SEARCH)/2] = 1'b0;
+            if (p != DONE)
+                search[9 - (p - SEARCH)/2] = 1'b1;
         end
 
-        select_expected = (p >= 486 && p <= 506) ? search : 10'd0;
-        if (p >= 257 && p < 482)
+        select_expected = (p >= SEARCH && p <= DONE) ? search : 10'd0;
+        if (p >= ARRAY_FREE && p < ARRAY_VCM)
             array_expected = 10'h3ff;
         else
             array_expected = select_expected;
 
-        if (p == 256) begin
+        if (p == HOLD) begin
             sample_x         = model.x;
             sample_offset_mv = model.cmp_zero_mv;
         end
-        if (p == 506) begin
+        if (p == DONE) begin
             code_expected = search;
             if (search !== search_code(model.code_real))
                 fail($sformatf("%s: search gives %0d from the model's decisions, binary search of code_real %.3f gives %0d",
@@ -204,19 +216,19 @@ module orodic_ctrl_tb;
 
         expect_bits(0,  "PDA_N",   n, pda_n,  !parked);
         expect_bits(1,  "PARK_N",  n, park_n, after_park);
-        expect_bits(2,  "TOT",     n, tot,    after_park && !(p >= 260 && p < 484));
-        expect_bits(3,  "C1_N",    n, c1_n,   after_park && !(p >= 260 && p < 484));
-        expect_bits(4,  "TRK",     n, trk,    after_park && !(p >= 256 && p < 507));
-        expect_bits(5,  "SAMP",    n, samp,   p >= 258 && p < 481);
-        expect_bits(6,  "TOP_N",   n, top_n,  p >= 480 && p < 507);
-        expect_bits(7,  "CMPCLK",  n, cmpclk, p >= 487 && p <= 505 && p[0]);
+        expect_bits(2,  "TOT",     n, tot,    after_park && !(p >= C1_PHASE && p < TOT_PHASE));
+        expect_bits(3,  "C1_N",    n, c1_n,   after_park && !(p >= C1_PHASE && p < TOT_PHASE));
+        expect_bits(4,  "TRK",     n, trk,    after_park && !(p >= HOLD && p < RESTART));
+        expect_bits(5,  "SAMP",    n, samp,   p >= ARRAY_SAMP && p < SAMP_END);
+        expect_bits(6,  "TOP_N",   n, top_n,  p >= TOP_RELEASE && p < RESTART);
+        expect_bits(7,  "CMPCLK",  n, cmpclk, strobed(p));
         expect_bits(8,  "CHOP",    n, chop,   (n > 0) && n[0]);
-        expect_bits(9,  "AZ1",     n, az1,    p >= 259 && p < 463);
-        expect_bits(10, "AZ2",     n, az2,    p >= 259 && p < 464);
+        expect_bits(9,  "AZ1",     n, az1,    p >= STORE && p < STAGE1_HOLD);
+        expect_bits(10, "AZ2",     n, az2,    p >= STORE && p < STAGE2_HOLD);
         expect_bits(11, "REF_SEL", n, ref_sel, select_expected);
         expect_bits(12, "CM_N",    n, cm_n,   array_expected);
         expect_bits(13, "CODE",    n, code,   code_expected);
-        expect_bits(14, "VALID",   n, valid,  p == 506);
+        expect_bits(14, "VALID",   n, valid,  p == DONE);
 
         // changes for the named checks
         if (n >= 0) begin
@@ -247,7 +259,7 @@ module orodic_ctrl_tb;
         last_c1_n   = c1_n;
         last_park_n = park_n;
 
-        if (p == 508)
+        if (p == CHECKED)
             check_frame(n);
     endtask
 
@@ -263,9 +275,9 @@ module orodic_ctrl_tb;
 
         frame_name   = $sformatf("frame %0d", n / FRAME);
         first        = (n < FRAME);
-        tot_expected = " 260 484";
+        tot_expected = $sformatf(" %0d %0d", C1_PHASE, TOT_PHASE);
         if (first)
-            tot_expected = " 36 260 484";
+            tot_expected = $sformatf(" %0d%s", PARK_END, tot_expected);
 
         if (hold_count != 1 || hold_at % 16 != 0)
             fail($sformatf("%s: hold (TRK falling) at%s, expected once on a count 0 mod 16",
@@ -282,8 +294,8 @@ module orodic_ctrl_tb;
         if (c1_text != tot_expected)
             fail($sformatf("%s: C1_N changed at%s, expected at%s", frame_name, listed(c1_text), tot_expected));
 
-        if (first && park_text != " 36")
-            fail($sformatf("%s: park released at%s, expected at 36", frame_name, listed(park_text)));
+        if (first && park_text != $sformatf(" %0d", PARK_END))
+            fail($sformatf("%s: park released at%s, expected at %0d", frame_name, listed(park_text), PARK_END));
         if (!first && park_text != "")
             fail($sformatf("%s: PARK_N changed at%s in a frame after the first", frame_name, park_text));
 
@@ -313,11 +325,11 @@ module orodic_ctrl_tb;
             fail($sformatf("CHOP changed %.1f ns after a CLK rising edge (%s)", phase(), where(count)));
     end
 
-    // CODE changes only at count 506 or when RST_N clears it
+    // CODE changes only at DONE or when RST_N clears it
     always @(code) begin
         if ($realtime > 0.0 && rst_n === 1'b1
-                && !(running && position(count + 1) == 506 && phase() < SETTLE_NS))
-            fail($sformatf("CODE changed to %0d outside count 506 (at %.3f us)", code, $realtime/1.0e3));
+                && !(running && position(count + 1) == DONE && phase() < SETTLE_NS))
+            fail($sformatf("CODE changed to %0d outside count %0d (at %.3f us)", code, DONE, $realtime/1.0e3));
     end
 
     always @(posedge pda_n)
@@ -409,9 +421,9 @@ module orodic_ctrl_tb;
     // -------------------------------------------------------------------------
     // The model reaches code 1023 but no code below about 12 (at x = 0.98), so
     // a comparator offset, equal at every trial, takes the search down to 1
-    // and 0. x acts from the total phase (484 of the frame before) and the
-    // offset from the top-plate release to the end of the search, so each is
-    // changed in its own gap.
+    // and 0. x acts from the total phase (TOT_PHASE of the frame before) and
+    // the offset from the top-plate release to the end of the search, so each
+    // is changed in its own gap.
     real x_values[$]      = '{0.5, -0.5, -0.25, 0.0, 0.25, -0.99, -0.998, 0.98, 0.98, 0.98, 0.125};
     real offset_values[$] = '{0.0,  0.0,   0.0, 0.0,  0.0,   0.0,    0.0,  0.0, 80.0, 100.0, 0.0};
     real zero;
@@ -432,33 +444,33 @@ module orodic_ctrl_tb;
         zero = 10000.0;
         release_pd(zero - 1000.0, zero);
         for (int index = 1; index < x_values.size(); index++) begin
-            wait_count(FRAME*(index - 1) + 482);
+            wait_count(FRAME*(index - 1) + ARRAY_VCM);
             model.x = x_values[index];
-            wait_count(FRAME*(index - 1) + 507);
+            wait_count(FRAME*(index - 1) + RESTART);
             model.cmp_zero_mv = offset_values[index];
             model.cmp_full_mv = offset_values[index];
         end
-        wait_count(FRAME*(x_values.size() - 1) + 508);
+        wait_count(FRAME*(x_values.size() - 1) + CHECKED);
         check_zero("nominal release", zero);
 
         // PD with CLK stopped, in the C1 phase and in the search
-        stop_and_raise(FRAME*x_values.size() + 200, "at count 200");
+        stop_and_raise(FRAME*x_values.size() + MIDDLE, $sformatf("at count %0d", MIDDLE));
         zero = next_zero();
         release_pd(zero - 1000.0, zero);
-        stop_and_raise(497, "at count 497");
+        stop_and_raise(SEARCHING, $sformatf("at count %0d", SEARCHING));
 
         // release window
         model.x = 0.25;
         zero = next_zero();
         release_pd(zero - 1000.0, zero);
-        wait_count(508);
+        wait_count(CHECKED);
         check_zero("PD released mid-period", zero);
         code_nominal = code;
         raise_pd("after the mid-period release");
 
         zero = next_zero();
         release_pd(zero - 2.0*CLOCK_NS + 10.0, zero);
-        wait_count(508);
+        wait_count(CHECKED);
         check_zero("PD released early in the period", zero);
         if (code !== code_nominal)
             fail($sformatf("PD released early in the period: CODE %0d, %0d from a mid-period release", code, code_nominal));
@@ -466,7 +478,7 @@ module orodic_ctrl_tb;
 
         zero = next_zero();
         release_pd(zero - CLOCK_NS - 10.0, zero);
-        wait_count(508);
+        wait_count(CHECKED);
         check_zero("PD released late in the period", zero);
         if (code !== code_nominal)
             fail($sformatf("PD released late in the period: CODE %0d, %0d from a mid-period release", code, code_nominal));
@@ -474,13 +486,13 @@ module orodic_ctrl_tb;
 
         zero = next_zero();
         release_pd(zero - 2.0*CLOCK_NS + 10.0 - CLOCK_NS, zero - CLOCK_NS);
-        wait_count(508);
+        wait_count(CHECKED);
         check_zero("PD released one period early", zero - CLOCK_NS);
         raise_pd("after the release one period early");
 
         zero = next_zero();
         release_pd(zero - CLOCK_NS - 10.0 + CLOCK_NS, zero + CLOCK_NS);
-        wait_count(508);
+        wait_count(CHECKED);
         check_zero("PD released one period late", zero + CLOCK_NS);
         raise_pd("after the release one period late");
 
@@ -488,7 +500,7 @@ module orodic_ctrl_tb;
         model.x = -0.25;
         zero = next_zero();
         release_pd(zero - 1000.0, zero);
-        wait_count(FRAME + 300);
+        wait_count(FRAME + MIDDLE);
         if (code === 10'd0)
             fail("RST_N test: CODE is 0 before RST_N, so its clearing is not shown");
         #(200.0);
@@ -496,7 +508,7 @@ module orodic_ctrl_tb;
         rst_n = 1'b0;
         code_expected = 10'd0;
         #(20.0);
-        expect_parked("RST_N asserted at count 300");
+        expect_parked($sformatf("RST_N asserted at count %0d", MIDDLE));
         repeat (10) begin
             @(posedge clk);
             #(SAMPLE_NS);
@@ -512,7 +524,7 @@ module orodic_ctrl_tb;
         end
         zero = next_zero();
         release_pd(zero - 1000.0, zero);
-        wait_count(FRAME + 508);
+        wait_count(FRAME + CHECKED);
         check_zero("PD released after RST_N", zero);
         raise_pd("at the end");
 

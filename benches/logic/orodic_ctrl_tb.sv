@@ -18,8 +18,9 @@ module orodic_ctrl_tb;
     // Frame counts, generated from the controller's localparams. The named
     // checks below hold them to the probe's phases.
     `include "orodic_frame.svh"
-    localparam int CHECKED = RESTART + 1;                  // a frame's named checks are done
-    localparam int MIDDLE  = (C1_PHASE + TOP_RELEASE)/2;   // a count in the C1 phase
+    localparam int CHECKED   = RESTART + 1;                  // a frame's named checks are done
+    localparam int MIDDLE    = (C1_PHASE + TOP_RELEASE)/2;   // a count in the C1 phase
+    localparam int SEARCHING = (SEARCH + DONE)/2 + 1;        // a count in the search
 
     // -------------------------------------------------------------------------
     // Clock
@@ -420,9 +421,9 @@ module orodic_ctrl_tb;
     // -------------------------------------------------------------------------
     // The model reaches code 1023 but no code below about 12 (at x = 0.98), so
     // a comparator offset, equal at every trial, takes the search down to 1
-    // and 0. x acts from the total phase (TOT_PHASE of the frame before) and the
-    // offset from the top-plate release to the end of the search, so each is
-    // changed in its own gap.
+    // and 0. x acts from the total phase (TOT_PHASE of the frame before) and
+    // the offset from the top-plate release to the end of the search, so each
+    // is changed in its own gap.
     real x_values[$]      = '{0.5, -0.5, -0.25, 0.0, 0.25, -0.99, -0.998, 0.98, 0.98, 0.98, 0.125};
     real offset_values[$] = '{0.0,  0.0,   0.0, 0.0,  0.0,   0.0,    0.0,  0.0, 80.0, 100.0, 0.0};
     real zero;
@@ -456,7 +457,7 @@ module orodic_ctrl_tb;
         stop_and_raise(FRAME*x_values.size() + MIDDLE, $sformatf("at count %0d", MIDDLE));
         zero = next_zero();
         release_pd(zero - 1000.0, zero);
-        stop_and_raise((SEARCH + DONE)/2 + 1, $sformatf("at count %0d", (SEARCH + DONE)/2 + 1));
+        stop_and_raise(SEARCHING, $sformatf("at count %0d", SEARCHING));
 
         // release window
         model.x = 0.25;

@@ -3,6 +3,14 @@
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
+* Frame
+* ------------------------------------------------------------------------------
+* Frame count 0 falls on the probe peak at 10 us. The run stops a fifth of a
+* clock after VALID falls at the end of count DONE.
+.include benches/frame.spice
+.param t_stop = {10u + (count_done + 1)*625n + 125n}
+
+* ------------------------------------------------------------------------------
 * Supplies and VCM
 * ------------------------------------------------------------------------------
 vdda   vdda 0 {vdd}

@@ -12,4 +12,4 @@
 * device bypass broke that limit. KLU solves the same steps as Sparse 1.3 in
 * 8 % less time.
 .option reltol=1e-4 klu
-.tran 10n 327u 0 100n
+.tran 10n {t_stop} 0 100n

@@ -21,7 +21,7 @@ vpd    pdsrc 0 pwl(0 {vdd} 9u {vdd} 9.002u 0)
 * tolerance for circuits with XSPICE devices (trtol 1, left as it is), and a
 * 10 ns maximum step.
 .option reltol=1e-5 klu
-.tran 10n 327u
+.tran 10n {t_stop}
 
 .control
 run

@@ -28,10 +28,11 @@ svdet  ideal vout           hold 0 precharge
 * ------------------------------------------------------------------------------
 * One run per amplitude on the same instance
 * ------------------------------------------------------------------------------
-* Each level is read at the probe peaks at 52 and 62 us, 90 us earlier than in
-* the detector bench, since the summing stage's pole lets the ladder settle on
-* 7.2 us. With the precharge the offset read there stays within 2 uV of that
-* bench's at the three corners and over ten seeds at tt (doc/spreads.md).
+* Each level is read at the probe peaks at 82 and 92 us, 60 us earlier than in
+* the detector bench. With the precharge the offset read there stays within
+* 2 uV of that bench's at the three corners and over ten seeds at tt
+* (doc/spreads.md). At 52 and 62 us it was up to 19 uV off, because a part of
+* the offset settles more slowly than the ladder.
 let amps = vector(2)
 let amps[0] = 0.1
 let amps[1] = 0.4
@@ -39,7 +40,7 @@ let level = vector(2)
 * The run stops on the second peak. tran and meas take that time as the same
 * text, because meas misses a computed time at the last point by a rounding
 * step.
-let t_last = t_hold - tprobe - 90u
+let t_last = t_hold - tprobe - 60u
 set last = "$&t_last"
 let i = 0
 while i < 2

@@ -621,3 +621,15 @@ that each note names.
     because signoff copies the controller into the run folder under a name
     of its own. The model bench now gives the path relative to its run
     folder, and refuses a run folder whose relative path would lose its case.
+
+10.13 Chain run time with CHOP at CLK/4
+    The 3.4 minutes of note 10.3 were measured on a slower machine. On the
+    machine of this run, one chain run at tt, x = +0.5, alone on an idle
+    core took 103 s of CPU for commit 9dabc13 (CHOP at CLK/2) and 52 to
+    72 s for the detector of note 3.19 with CHOP at CLK/4 (``signoff sim``,
+    /usr/bin/time, 2026-12-25); side by side on two cores the two took 104
+    and 81 s. CHOP at CLK/4 and the faster filter take about 0.7 of the
+    earlier run's time, and one chain run takes 0.9 to 1.2 minutes of one
+    thread, within the 1.5 minutes aimed at. The figure moves by a third
+    from run to run here, so the CI record of section 11 of the datasheet
+    is the one to compare.

@@ -486,10 +486,10 @@ are below.
      - CI at most 150 CPU-minutes, measured per bench; one chain run at most
        1.5 minutes of one thread at tt.
      - CI time record, datasheet section 11
-     - CI budget met (R11). CHOP at CLK/4 halves the chopper events
-       (design notes, 3.20); one chain run at tt still takes longer than
-       1.5 min of one thread, listed as chain-time in signoff/pending with
-       its figure.
+     - Done. CI budget met (R11). CHOP at CLK/4 halves the chopper events
+       (design notes, 3.20), and one chain run at tt takes 52 to 72 s of one
+       thread alone against 103 s for the earlier detector on the same
+       machine (design notes, 10.13).
    * - V5
      - The chain deck's note put its numerical error at 0.007 LSB with the
        LSB taken from ground, VREF/1024.

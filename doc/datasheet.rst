@@ -21,17 +21,14 @@ detector's ripple is the same fraction of both voltages and cancels too. The
 macro runs from 1.62 to 1.98 V and from -40 to 85 C on 1.8 V devices, with no
 trim.
 
-Every figure in this datasheet names its source. Two sign-off runs are
-quoted, each ``make signoff`` (``signoff run signoff/orodic.toml`` and
-``signoff run signoff/cv.toml``) run by ``.ci/run`` on a fresh clone: that of
-commit 055311e (2026-12-24) for sections 4, 4.1, 4.2 and 11, and that of
-commit b4438ae (2026-12-23) for every other section. The circuit is the same
-in both. Between them the chain deck and two block benches moved to longer
-time steps, the C/V's extraction is folded to its schematic's devices, and
-the offset spreads run on cheaper benches, which section 11 and the design
-notes (10.3, 10.4, 10.7, 10.10 and 10.11) quantify. Both runs simulate every
-analog block as transistors, the C/V converter from its extracted layout and
-the other blocks from their schematics, and the controller's RTL in Icarus
+Every figure in this datasheet names its source. The sign-off run quoted is
+``make signoff`` (``signoff run signoff/orodic.toml`` and ``signoff run
+signoff/cv.toml``) run by ``.ci/run`` on a fresh clone of commit aecefbd
+(2026-12-25, six cores), and the records are those of ``make records`` on the
+same tree after it. Where a section quotes an earlier run for comparison, it
+names it. The run simulates every analog block as transistors, the C/V
+converter from its extracted layout folded to its schematic's devices and the
+other blocks from their schematics, and the controller's RTL in Icarus
 through d_cosim. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C,
 passives low).
@@ -109,7 +106,7 @@ count 0, and codes then repeat every 320 us.
 
 The following table gives the rows of the specification and of the blocks
 with their least, typical and greatest figures over the corners of each row,
-from the sign-off run of commit 055311e. Typical is tt, and a range where tt
+from the sign-off run of commit aecefbd. Typical is tt, and a range where tt
 has several test points. A row that the specification states at one corner
 has that corner alone. The status is the sign-off tool's. Its "schematic"
 means that not every block is drawn: the C/V converter is simulated from its
@@ -119,29 +116,38 @@ routed flow.
 
 .. include:: rows.rst
 
-The detector's offset misses its ±0.3 mV at ss_cold. It stands in
-``signoff/pending`` with its two recorded attempts, and section 12 gives the
-crossings of the ranges.
+Every row is met, and the run's last line is SIGNOFF PASS for both
+configurations. The detector's rows are not met at three crossings of the
+ranges, which no sign-off row covers; section 12 gives them.
 
 4.1 Transfer error
 ~~~~~~~~~~~~~~~~~~
 
 The transfer error is the first code after power-down release less
 1024·C1/(C1+C2), with C1 = 3 pF/(1+x) and C2 = 3 pF/(1-x). The following
-table gives it from the ``chain`` bench of the sign-off run of 055311e, which
-reads the same codes as those of a020928 and b4438ae.
+table gives it from the ``chain`` bench of the sign-off run of aecefbd, with
+the row transfer_error_low_supply at ff, 1.62 V, 85 C with passives low
+(ff_hot's passives) beside it. The codes at tt at x = +0.5, 0 and -0.5 moved
+from 256, 512 and 768 to 255, 511 and 768 with the detector's lossy integrator (design notes,
+3.19); the detector's own code error at tt reads -0.44, -0.59 and -0.27 LSB
+at x = +0.5, 0 and -0.5.
 
-========= =========== =========== ===========
-Corner    x = -0.5    x = 0       x = +0.5
-========= =========== =========== ===========
-tt        +0 LSB      +0 LSB      +0 LSB     
-ss_cold   +1 LSB      +1 LSB      +1 LSB     
-ff_hot    -1 LSB      -1 LSB      +0 LSB     
-========= =========== =========== ===========
+==================== =========== =========== ===========
+Corner               x = -0.5    x = 0       x = +0.5
+==================== =========== =========== ===========
+tt                   +0 LSB      -1 LSB      -1 LSB
+ss_cold              +1 LSB      +1 LSB      +1 LSB
+ff_hot               -1 LSB      -1 LSB      +0 LSB
+ff_hot at 1.62 V     —           —           +5 LSB
+==================== =========== =========== ===========
+
+The chain at the four crossings of the ranges reads -1 to +5 LSB
+(doc/crossings.md, ``make crossings`` on 3862101, extracted C/V): the
+detector's crossover at 1.62 V and 85 C gives the +5 LSB (section 12).
 
 The figure shows the transfer error against x from the model over 33 values
 of x (``model_sweep``, with the block parameters of each corner from the
-sign-off run of b4438ae and the extracted C/V), as the model's codes (steps)
+sign-off run of aecefbd and the extracted C/V), as the model's codes (steps)
 and its unquantised code (lines), with the transistor points of the
 ``chain`` bench of that run as circles. It is made by ``doc/plots/make_plots.py``.
 
@@ -149,28 +155,28 @@ and its unquantised code (lines), with the transistor points of the
 
 The model's nonlinearity is the largest distance of its unquantised code from
 the straight line through its values at x = -0.5 and +0.5, in LSB, so that
-gain and offset are removed. It is 0.051 LSB at tt, 0.224 LSB at ss_cold and
-0.113 LSB at ff_hot (``model_sweep``, stretch row model_linearity, limit 1
-LSB, the same in both runs). Over the 33 points the model's code differs from the ideal by at most 0
+gain and offset are removed. It is 0.117 LSB at tt, 0.081 LSB at ss_cold and
+0.123 LSB at ff_hot (``model_sweep``, stretch row model_linearity, limit 1
+LSB; 0.051, 0.224 and 0.113 LSB before the detector's change, in the run of
+055311e). Over the 33 points the model's code differs from the ideal by at most 0
 LSB at tt and 1 LSB at ss_cold and ff_hot.
 
 4.2 Mismatch
 ~~~~~~~~~~~~
 
 Over ten fixed mismatch seeds at tt the chain's transfer error has a sigma of
-0.63 LSB at x = +0.5 (row mismatch_spread, stretch, limit 2 LSB; 1.32 LSB in
-the run of a020928 and 1.42 LSB in that of b4438ae). The folded C/V has
-fewer devices that draw mismatch, so the same ten seeds give other draws
-throughout the chain, and ten quantised codes scatter this much about the
-model's 0.93 LSB over 1,000 draws (doc/records.md). It is 0.42 LSB at
-x = -0.5 (row
-mismatch_spread_low, run by ``make records`` on b4438ae's deck,
-doc/records.md). The block offsets' sigmas over 30 fixed seeds are 0.418 mV
-for the detector, 0.0044 mV for the hold and 0.088 mV for the comparator
-(run of 055311e, the same to three digits as before),
-against budgets of 0.5, 0.5 and 0.25 mV (section 5.5). The figure sets the
-model's transfer error over 1,000 draws of those offsets (doc/records.md)
-beside the chain's ten seeds at each end, all from the runs of b4438ae.
+0.82 LSB at x = +0.5 (row mismatch_spread, stretch, limit 2 LSB; 0.63 LSB in
+the run of 055311e before the detector's change). Ten quantised codes
+scatter this much about the model's 0.98 LSB over 1,000 draws
+(doc/records.md). It is 0.32 LSB at x = -0.5 (row mismatch_spread_low, run
+by ``make records`` on aecefbd, doc/records.md), against the model's
+0.44 LSB. The block offsets' sigmas over 30 fixed seeds are 0.431 mV for the
+detector, 0.0045 mV for the hold and 0.088 mV for the comparator, against
+budgets of 0.5, 0.5 and 0.25 mV (section 5.5). The model's mean error over
+the draws is -0.41 LSB at x = +0.5, where the detector's own code error at
+tt is -0.44 LSB. The figure sets the model's transfer error over 1,000 draws
+of those offsets (doc/records.md) beside the chain's ten seeds at each end,
+all from the sign-off run of aecefbd and ``make records`` after it.
 
 .. image:: plots/mismatch.png
 
@@ -214,8 +220,12 @@ output carries the mean of the full-wave signal and a third of its ripple, so
 it peaks about 0.47 V above VCM at the largest input instead of 0.6 V, which
 keeps the top levels uncompressed at 1.62 V. The RC² behind it (120 kOhm and
 32 pF, then 600 kOhm into the 8 pF load) then settles on a slowest pole of
-7.2 us at tt, and each 137.5 us phase settles to a few hundredths of an LSB at
-the same ripple (design notes, 3.19).
+7.2 us at tt. VDET's change over the last probe period of each 137.5 us
+phase is at most 0.031 LSB at the three corners (row settling, sign-off run
+of aecefbd). The ripple is 1.04 % at tt and 1.36 % at ff_hot (0.97 and
+1.19 % before), the same fraction of both voltages at the sampling instants,
+and the detector's code error at the three test points stays within
+0.6 LSB (design notes, 3.19).
 
 Three parts of the detector's offset are not chopped and are bounded by
 design.
@@ -256,9 +266,14 @@ the detector's own code error 1024·V1/Vt at the amplitude pairs of the three
 test points (0.1/0.4, 0.15/0.3 and 0.3/0.4 V).
 
 The chopped op-amps' residual input-referred offset exceeds 0.03 mV at ss_cold
-and ff_hot. With the lossy integrator the offset meets ±0.3 mV at the three
-sign-off corners, but not at the crossings of the ranges, where the diodes'
-crossover current follows the supply and temperature (section 12).
+and ff_hot. With the lossy integrator the offset reads -0.216, +0.182 and
++0.287 mV at tt, ss_cold and ff_hot, and the detector's code error at the
+three test points at most 0.59 LSB (``detector`` bench of the sign-off run of
+aecefbd, schematic), but not at the crossings of the ranges, where the
+diodes' crossover current follows the supply and temperature (section 12).
+Over 30 fixed seeds at tt its offset has a sigma of 0.431 mV. Both rectifier
+loops keep at least 52.3 degrees of phase margin at the three corners and
+49.9 degrees at the crossings.
 
 5.2 Comparator
 ~~~~~~~~~~~~~~
@@ -354,15 +369,16 @@ Block       Figures at tt                                                      C
 =========== ================================================================= ========
 bias        2.02 uA per output, 1.53 uA at ss_cold, start-up 8.6 us            11.9 uA
 cv          GBW 9.64 MHz, phase margin 66.3 deg, Rf 3.3 MOhm, Cf 10 pF         31.9 uA
-detector    chopped, offset at VDET -0.08 mV, sigma 0.418 mV, ripple 0.97 %    20.1 uA
-refhold     flip-around hold, offset sigma 0.0044 mV, pedestal at most 0.041   12.2 uA
+detector    chopped, offset at VDET -0.22 mV, sigma 0.431 mV, ripple 1.04 %    20.1 uA
+refhold     flip-around hold, offset sigma 0.0045 mV, pedestal at most 0.033   12.2 uA
 sar_dac     1024 units of 7.84 fF, each its own instance, replica top plate    0
-comparator  two stages with offset storage, gain 93 to 110, sigma 0.088 mV     6.2 uA
+comparator  two stages with offset storage, gain 99 to 102, sigma 0.088 mV     6.2 uA
 =========== ================================================================= ========
 
 The block currents include the current that each draws from the bias, and the
 bias figure includes its outputs. The offsets' sigmas come from 30 fixed
-mismatch seeds.
+mismatch seeds, the hold's pedestal is in mV over the three corners, and the
+comparator's gain is its preamplifiers' over the three corners.
 
 7 Real-number model
 -------------------
@@ -407,19 +423,21 @@ netlists. The following table gives them at the three corners of the
 ========================================= ============= ============= =============
 Parameter (bench)                         tt            ss_cold       ff_hot
 ========================================= ============= ============= =============
-Op-amp DC gain, dB (cv_loop)              70.24         67.88         71.26
-Op-amp GBW, MHz (cv_loop)                 9.64          8.16          11.87
+Op-amp DC gain, dB (cv_loop)              70.24         67.90         71.25
+Op-amp GBW, MHz (cv_loop)                 9.64          8.22          11.82
 Rf, MOhm (passives)                       3.292         3.522         3.001
 Cf, pF (passives)                         10.06         11.26         8.92
-Ladder R1, kOhm (passives)                239.0         255.7         217.8
+Summing unit Rs, kOhm (passives)          199.0         212.9         181.4
+Summing capacitor Cs, pF (passives)       2.528         2.833         2.238
+Ladder R1, kOhm (passives)                120.0         128.4         109.3
 Ladder C1, pF (passives)                  32.08         35.82         28.51
-Ladder R2, kOhm (passives)                997.9         1067.7        909.7
+Ladder R2, kOhm (passives)                599.1         641.0         546.2
 Load at VDET, pF (passives)               8.04          8.99          7.13
-Detector offset at VDET, mV (detector)    -0.082        +0.445        +0.260
-Detector gain error, % (detector)         -1.06         -1.20         -1.32
-Detector ripple, % (detector)             0.97          0.78          1.19
-Hold offset at 0.95 V, mV (refhold)       -0.0025       +0.0002       -0.0022
-Hold offset at 1.28 V, mV (refhold)       -0.0207       -0.0336       -0.0192
+Detector offset at VDET, mV (detector)    -0.216        +0.182        +0.287
+Detector gain error, % (detector)         -0.86         -0.90         -1.16
+Detector ripple, % (detector)             1.04          0.80          1.36
+Hold offset at 0.95 V, mV (refhold)       -0.0021       -0.0006       -0.0023
+Hold offset at 1.28 V, mV (refhold)       -0.0207       -0.0334       -0.0192
 Comparator offset, code 0 to 1, mV        -0.0088       -0.0049       -0.0225
 Comparator offset, 1022 to 1023, mV       +0.0107       +0.0107       +0.0010
 ========================================= ============= ============= =============
@@ -433,13 +451,18 @@ droop to the check instant.
 
 The ``model`` bench runs the block benches, the model and the chain on
 transistors at the same x and prints the model's code less the transistors'
-code. In the sign-off run it reads +0, +0, +0 LSB at x = -0.5, 0 and +0.5 at
-tt (row model_agreement, ±2 LSB).
+code. In the sign-off run it reads +0, +1 and +1 LSB at x = -0.5, 0 and +0.5
+at tt (row model_agreement, ±2 LSB): the transistors read 511 and 255 at
+x = 0 and +0.5, where the detector's own code error at tt is -0.59 and
+-0.44 LSB (section 5.1), and the model, which takes the detector's offset as
+one intercept, reads 512 and 256.
 
 Records too long for CI run on the model with ``make records`` and are kept in
 doc/records.md with their run. The model's error over the 16 clock periods in
 which PD can fall, its transfer error over 1,000 offset draws, and the chain's
-mismatch at x = -0.5 are given there.
+mismatch at x = -0.5 are given there. In ``make records`` on aecefbd the
+model's first code reads +0 LSB at x = +0.5 and -0.5 for PD falling in any
+of the 16 periods.
 
 8 Controller
 ------------
@@ -468,14 +491,14 @@ times the product's 1.6 MHz. The following table gives its figures.
 ====================================== ========== ========== ========
 Figure                                 Slow       Fast       Limit
 ====================================== ========== ========== ========
-Setup slack at 50 ns, 5 % derate       12.68 ns   14.01 ns   0 ns
-Hold slack, 5 % derate                 0.582 ns   0.122 ns   0 ns
+Setup slack at 50 ns, 5 % derate       12.66 ns   14.00 ns   0 ns
+Hold slack, 5 % derate                 0.580 ns   0.121 ns   0 ns
 ====================================== ========== ========== ========
 
-The routed controller has 353 cells besides fill and tap cells, and 0
+The routed controller has 352 cells besides fill and tap cells, and 0
 detailed-routing, antenna and DRC violations. Its power, from the flow's
 report with the clock at the product's 625 ns and the tool's default
-switching activity, is 9.28 uW at the higher of the two corners (fast).
+switching activity, is 9.44 uW at the higher of the two corners (fast).
 
 9 Layout
 --------
@@ -491,10 +514,11 @@ around a common-centroid input pair and passes DRC and LVS in
 ---------
 
 The first figure shows the first conversion after PD release at tt, x = +0.5,
-from the ``chain`` bench of the sign-off run (schematic with the extracted
-C/V). The second shows the C/V loop gain in both phases at x = -0.5 and +0.5
+from the ``chain`` bench run by ``signoff sim`` on the tree of aecefbd
+(schematic with the extracted C/V), which reads the sign-off run's code. The second shows the C/V loop gain in both phases at x = -0.5 and +0.5
 at every corner, from the ``cv_loop`` bench of ``signoff run
-signoff/cv.toml`` (extracted). Both are made by ``doc/plots/make_plots.py``.
+signoff/cv.toml`` (extracted) in the sign-off run of aecefbd. Both are made
+by ``doc/plots/make_plots.py``.
 
 .. image:: plots/chain_frame.png
 
@@ -505,74 +529,65 @@ signoff/cv.toml`` (extracted). Both are made by ``doc/plots/make_plots.py``.
 
 CI runs ``.ci/run`` on a machine that may have only 2 cores and gets 120
 minutes there, so its budget is 150 CPU-minutes (user plus system time) and
-100 minutes of wall time on two cores. Two fresh clones of commit 055311e with
+100 minutes of wall time on two cores. Two fresh clones of commit aecefbd with
 an empty HOME ran ``/usr/bin/time -v bash .ci/run`` side by side on
-2026-12-24, one under ``taskset -c 0,1`` (two cores, ``nproc`` reads 2) and one
-under ``taskset -c 2-7`` on the six other cores. A fresh clone of aac33b5,
-which only moves the comparator's and the detector's bench fixtures into
-include files, then ran alone on all eight cores with the same figures in
-every row. The following table gives the three, beside the earlier run of
-a020928 on eight cores.
+2026-12-25, one under ``taskset -c 0,1`` (two cores, ``nproc`` reads 2) and one
+under ``taskset -c 2-7`` on the six other cores. The following table gives
+both, beside the runs of 055311e in the same set-up.
 
 ================================= ============ ============ ==============
 Run                               CPU-minutes  Wall (min)   Exit
 ================================= ============ ============ ==============
+aecefbd, six cores                96.3         17.4         0, SIGNOFF PASS
+aecefbd, two cores                96.4         49.5         0, SIGNOFF PASS
 055311e, six cores                112.3        20.8         0, SIGNOFF OPEN
 055311e, two cores                114.5        59.1         0, SIGNOFF OPEN
-aac33b5, eight cores              123.7        17.5         0, SIGNOFF OPEN
-a020928, eight cores              216.9        29.0         0, SIGNOFF OPEN
 ================================= ============ ============ ==============
 
-Both runs of 055311e meet the budget. cv reads SIGNOFF PASS and orodic
-SIGNOFF OPEN, with only the detector's offset open (section 12). Fresh clones
-of a020928 and 517a0d5, which differ only in documents, took 216.9 and 239.4
-CPU-minutes, so a figure moves by about 10 % from run to run on this machine.
+Both runs of aecefbd meet the budget, and both configurations read SIGNOFF
+PASS. Fresh clones of a020928 and 517a0d5, which differ only in documents,
+took 216.9 and 239.4 CPU-minutes, so a figure moves by about 10 % from run to
+run on this machine.
 
-The following table gives the CPU time by bench of the six-core run beside
-that of a020928, from the time stamps of each run's command and log files in
-``build/signoff`` (``make runtime``, which writes every bench, corner and seed
-into doc/runtime.md). A run is one ngspice process on one thread, so its wall
-time is its CPU time. The model benches run a few processes at once, so their
-figures are wall time and a little under their CPU time.
+The following table gives the CPU time by bench of the six-core run of
+aecefbd beside that of 055311e, from the time stamps of each run's command
+and log files in ``build/signoff`` (``make runtime``, which writes every
+bench, corner and seed into doc/runtime.md). A run is one ngspice process on
+one thread, so its wall time is its CPU time. The model benches run a few
+processes at once, so their figures are wall time and a little under their
+CPU time.
 
 =============================================== ====== ========== ========== ===========
-Bench and corners                               Runs   a020928    055311e    Per run
+Bench and corners                               Runs   055311e    aecefbd    Per run
 =============================================== ====== ========== ========== ===========
-chain, tt: three test points and ten seeds      13     56.8       35.6       2.7
-chain, ss_cold and ff_hot, three test points    6      22.0       17.9       3.0
-chain_early, tt                                 1      4.7        2.5        2.5
-model, tt: chain and five block benches         3      15.3       9.8        3.3
-model_sweep, three corners: five block benches  3      12.1       4.9        1.6
-comparator offset spread, tt: 30 seeds          30     40.8       9.3        0.31
-detector offset spread, tt: 30 seeds            30     37.5       10.6       0.35
-detector, three corners                         3      3.4        2.7        0.9
-detector, planted fault at three corners        3      2.9        2.8        0.94
-refhold, 30 seeds and three corners             33     11.0       8.9        0.27
-flow (several threads)                          1      6.3        5.4        5.4
-powerdown, ff_hot                               1      2.3        1.4        1.4
-Every other bench, extraction, DRC and LVS      31     3.8        3.8        -
-Total of the runs                               158    218.9      115.6      -
+chain, tt: three test points and ten seeds      13     35.6       25.6       2.0
+chain, ss_cold and ff_hot, three test points    6      17.9       13.1       2.2
+chain, ff_hot at 1.62 V, x = +0.5               1      -          1.7        1.7
+chain_early, tt                                 1      2.5        2.0        2.0
+model, tt: chain and five block benches         3      9.8        8.4        2.8
+model_sweep, three corners: five block benches  3      4.9        4.7        1.6
+comparator offset spread, tt: 30 seeds          30     9.3        11.2       0.37
+detector offset spread, tt: 30 seeds            30     10.6       6.8        0.23
+detector, three corners                         3      2.7        2.1        0.70
+detector, planted fault at three corners        3      2.8        1.8        0.59
+refhold, 30 seeds and three corners             33     8.9        9.7        0.29
+flow (several threads)                          1      5.4        5.9        5.9
+powerdown, ff_hot                               1      1.4        1.0        1.0
+Every other bench, extraction, DRC and LVS      37     3.8        3.3        -
+Total of the runs                               165    115.6      97.3       -
 =============================================== ====== ========== ========== ===========
 
-Three changes of this run save time, and each was measured on its own:
-
-- The C/V's extraction is folded to its schematic's devices (64 MOSFETs
-  simulated as 20, design notes 10.7). One chain run at tt took 3.29 minutes
-  against 3.38 on Magic's netlist, with the same codes and ratios within
-  0.004 LSB (doc/fold.md).
-- The offset spreads run on benches that read only what their figure needs
-  (design notes 10.10 and 10.11): 0.32 of the full comparator bench's time a
-  seed and 0.31 of the detector's, with every offset within the full bench's
-  resolution and the sigmas within 0.13 % (doc/spreads.md). The detector's
-  Newton iterations are 0.338 of the full bench's, so that bench sits at the
-  bound.
-- The model's benches read the comparator's thresholds from the cheap bench,
-  which takes about a quarter of a minute in place of 1.3 a corner.
-
-The rest of the difference is load: the run of a020928 had eight processes on
-eight cores, this one six on six, and a chain run that takes 3.4 minutes alone
-took 4.4 there and 2.7 here. One chain run at tt, x = +0.5, still takes 3.3
-minutes of one thread alone against the 1.5 aimed at (section 12).
+The detector's change makes the difference (design notes, 3.19 and 3.20).
+CHOP at CLK/4 halves the chopper events, which took about half of a chain
+run's Newton iterations, so a chain run at tt took 2.0 minutes here against
+2.7 in the run of 055311e; alone, one chain run at tt, x = +0.5 takes 52 to
+72 s of one thread against 103 s for the earlier detector on the same machine
+(design notes, 10.13), within the 1.5 minutes aimed at. The detector's offset
+benches end at the controller's hold, so its spread bench takes 0.23 minutes
+a seed. The comparator's spread and the hold's seeds took 20 % and 9 % longer
+than in the earlier run; their circuits and frame times did not change, and
+the cause was not looked into. The chain at ff, 1.62 V, 85 C (row
+transfer_error_low_supply) is new and costs one chain run.
 
 Every block still to be drawn adds its extraction to every run that holds it.
 Folded, the C/V's extraction simulates 20 MOSFETs for its schematic's 19, and
@@ -596,40 +611,33 @@ bias        14         chain and every block bench                        +1.1 C
 =========== ========== ================================================== ============
 
 The allowances sum to about 16 CPU-minutes, against 308 at the unfolded growth
-of the C/V (3.37 times). The budget then leaves about 20 CPU-minutes on the
-six-core run for the array's wiring, the chain at the low-supply crossing and
-the settling work.
+of the C/V (3.37 times). With the 96.3 CPU-minutes of the six-core run of
+aecefbd the budget then leaves about 38 CPU-minutes for the array's wiring.
 
 12 Open items
 -------------
 
-Four items stand in ``signoff/pending``, each with its best figure.
+One item stands in ``signoff/pending``, the crossings of the ranges, which no
+sign-off row covers and ``make crossings`` runs (doc/crossings.md, run on
+3862101, every block on its schematic but the C/V, which is extracted).
 
-- The detector's systematic offset reads +0.447 mV at ss_cold against
-  ±0.3 mV (sign-off run of 055311e, +0.445 mV in the run of b4438ae), about
-  0.9 LSB at x = +0.5. Two attempts are recorded in the design notes (3.16
-  and 3.17). The chopped residue also exceeds 0.03 mV, so the next attempt is
-  the per-frame auto-zero, which needs its own review before its circuit.
-- The phases do not settle at ss_cold. VDET still moves 0.267 LSB over the
-  last probe period before the hold and 0.126 LSB before the top-plate
-  release at x = +0.5, against 0.05 LSB for each phase at every corner (row
-  settling). These are the chain deck's figures with the folded C/V from
-  ``signoff sim`` on the tree of c367243, where the tight reference deck
-  reads 0.261 and 0.125 LSB. The detector's filter is being redesigned to
-  settle within the 317 µs wake-up at today's ripple.
-- At the crossings of the ranges (doc/crossings.md, ``make crossings``,
-  schematic) the detector's offset reaches +2.84 mV at ff, 1.62 V and 85 C,
-  and its half-wave loop has 35.5 degrees of phase margin at ss with passives
-  low. The array's low-Vt switches leak 0.46 nA into VDET at ff, 1.62 V and
-  85 C, which no row measures yet. The chain now runs at the crossings too,
-  with the folded C/V. At ff, 1.62 V and 85 C with passives low it reads
-  +8 LSB at x = +0.5, at the specification's limit, and one such run is the
-  sign-off row transfer_error_low_supply (``signoff sim`` of the chain there).
-- One chain run takes 3.4 minutes of one thread alone at tt against the 1.5
-  minutes aimed at (3.3 minutes with the folded C/V and five other runs
-  beside it). Three recorded attempts cut the Newton iterations to 0.37 to
-  0.53 of the earlier deck's (148 s alone for the third) but broke the
-  accuracy limit against the reference deck (design notes, 10.3).
+- The detector's offset reads +2.57 mV at ff, 1.62 V, 85 C, +0.83 mV at ss,
+  1.62 V, -40 C with passives low and -0.42 mV at ff, 1.98 V, 85 C with
+  passives high, against ±0.3 mV, and its code error misses 0.6 LSB at eight
+  of the nine test points there, up to +5.29 LSB at x = +0.5 at ff, 1.62 V,
+  85 C. The cause is the pre-bias stack's crossover current through R2, which
+  follows the supply and temperature through body effect (design notes, 3.16
+  to 3.18). Three attempts are recorded (design notes, 3.16, 3.17 and 3.19),
+  and the clamp's n-well change of the third was reviewed and not built
+  (design review, section 10, G2).
+- VDET's change over the last probe period reaches 0.066 LSB at x = 0 and
+  0.058 LSB at x = +0.5 at ss, 1.62 V, -40 C with passives low, against
+  0.05 LSB; there it still creeps with the C/V's Rf·Cf in the total phase.
+- The chain reads -1 to +5 LSB over the crossings, within the
+  specification's 8 LSB; the +5 LSB at ff, 1.62 V, 85 C, x = +0.5 is past
+  the plan's aim of 3 LSB, and the sign-off row transfer_error_low_supply
+  runs that point in CI (+5 LSB in the run of aecefbd).
 
-The CI budget of 150 CPU-minutes and 100 minutes on two cores is met
-(section 11).
+The rectifier loops' phase margin is at least 49.9 degrees at every corner
+and crossing, and the array's leak into VDET at most 0.033 nA. The CI budget
+of 150 CPU-minutes and 100 minutes on two cores is met (section 11).

@@ -114,7 +114,7 @@ transistor cut. Figures are from the schematic and name their bench and corner.
      - moderate
      - One chain run in at most 3.5 minutes on one thread.
      - CI log
-     - Open. Chopping and the single-unit array took a chain run to 9 to
+     - Closed. Chopping and the single-unit array took a chain run to 9 to
        16 min of one thread, and the sign-off past the 120 min of CI. With
        the chain's own tolerance (design notes, 8.6) and the seeds at
        x = -0.5 in ``make records``, .ci/run on a fresh clone took 85 min
@@ -126,9 +126,12 @@ transistor cut. Figures are from the schematic and name their bench and corner.
        cheaper offset spreads, fresh clones of 055311e took 114.5
        CPU-minutes and 59.1 min under ``taskset -c 0,1`` and 112.3
        CPU-minutes and 20.8 min on the six other cores, side by side
-       (datasheet, section 11). The budget is met; one chain run still takes
-       3.3 to 3.4 min against the 1.5 aimed at (chain-time in
-       signoff/pending).
+       (datasheet, section 11), within the budget. With CHOP at CLK/4
+       (design notes, 3.20) one chain run at tt takes 52 to 72 s of one
+       thread alone, within the 1.5 min aimed at, and fresh clones of
+       aecefbd took 96.4 CPU-minutes and 49.5 min under
+       ``taskset -c 0,1`` and 96.3 CPU-minutes and 17.4 min on the six
+       other cores, side by side.
 
 2 Second review
 ---------------
@@ -455,7 +458,8 @@ are below.
        three test points of each crossing, and reads -1 to +5 LSB there
        (doc/crossings.md); the aim of 3 LSB is missed at ff, 1.62 V, 85 C
        with +5 LSB at x = +0.5. The row transfer_error_low_supply runs that
-       point in CI (+5 LSB in ``signoff sim`` on c1dea17).
+       point in CI (+5 LSB in ``signoff sim`` on c1dea17 and in the
+       sign-off run of aecefbd).
    * - V2
      - At that crossing the whole error is in VDET, and the detector's
        transfer is not a line there, so its two-level offset does not
@@ -605,7 +609,10 @@ where no row looks. Its findings and their status are below.
        resolution on ten seeds at tt and the nominal instance at ss_cold and
        ff_hot, and the sigmas within 0.13 % (doc/spreads.md, schematic,
        2026-12-24). .ci/run took 114.5 CPU-minutes and 59.1 min on two
-       cores (R11).
+       cores, and after the detector's change 96.4 CPU-minutes and
+       49.5 min for aecefbd (R11). With CHOP at CLK/4 the detector's
+       cheap bench takes 0.30 of its full bench's time a seed and the
+       comparator's 0.26 (doc/spreads.md, make spread-check on 651be56).
    * - W3
      - At ff, 1.62 V, 85 C with passives low the chain still reads +6 and
        +8 LSB at x = -0.5 and +0.5.

@@ -221,7 +221,10 @@ that each note names.
     n-well to its own source, proposed with this change, would make the
     crossover current follow the bias current across the resistor corners
     rather than the offset's null, so it was not built; the pre-bias stays
-    that of note 3.16, and detector_offset stays open at the crossings.
+    that of note 3.16, and detector_offset stays open at the crossings. With
+    the capacitors as built, ``make crossings`` on 3862101 reads +2.57, +0.83
+    and -0.42 mV at those three crossings and at least 49.9 degrees in both
+    loops at every crossing (doc/crossings.md, schematic).
 
 3.20 CHOP at CLK/4 behind the new pole
     With the summing stage's pole the 400 kHz chop residue passes about a

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import codes
+from . import codes, frame
 from .raw import RawError, read
 
 
@@ -56,7 +56,7 @@ def main(argv=None):
 
     try:
         result = figures(raw_path, x, limit)
-    except (OSError, RawError) as error:
+    except (OSError, RawError, frame.FrameError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
 

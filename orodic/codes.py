@@ -3,9 +3,11 @@
 # ==============================================================================
 
 from dataclasses import dataclass
+from functools import cache
 
 import numpy as np
 
+from . import frame
 from .raw import RawError
 
 BITS = 10
@@ -138,9 +140,22 @@ def code_ratio(plot, vdet="v(xdut.vdet)", vref="v(xdut.vref)", vcm="v(vcm)",
     return float(FULL_SCALE * sampled / held), sample, decision
 
 
-# The controller holds VREF at count 256 and releases the top plate at 480,
-# both on probe peaks 16 clocks apart, so the two edges give the probe period.
-HOLD_TO_RELEASE_PERIODS = 14
+# The clock runs at 16 times the probe frequency
+CLOCKS_PER_PROBE = 16
+
+
+@cache
+def hold_to_release_periods():
+    """Probe periods from the hold to the top-plate release, from the controller's RTL.
+
+    Both fall on probe peaks, so the two edges give the probe period.
+    """
+    counts = frame.read()
+    clocks = counts["TOP_RELEASE"] - counts["HOLD"]
+    if clocks % CLOCKS_PER_PROBE:
+        raise frame.FrameError(f"the hold and the top-plate release lie {clocks} clocks apart, "
+                               f"not a whole number of probe periods")
+    return clocks // CLOCKS_PER_PROBE
 
 
 @dataclass
@@ -165,7 +180,7 @@ def settling(plot, vdet="v(xdut.vdet)", vref="v(xdut.vref)", vcm="v(vcm)", track
     release = _first_after_release(plot, top, "the top-plate release")
     if release <= hold:
         raise RawError(f"the top plate is released at {release:.6g} s, before the hold at {hold:.6g} s")
-    period = (release - hold) / HOLD_TO_RELEASE_PERIODS
+    period = (release - hold) / hold_to_release_periods()
     held, _ = _held_reference(plot, release - LEAD, vref, vcm, strobe, valid)
 
     time = plot["time"]

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import chain, model, spice
+from . import chain, frame, model, spice
 from .raw import RawError
 
 SWEEP_POINTS = 33
@@ -93,7 +93,7 @@ def main(argv=None):
             agreement(folder, header, netlist)
         else:
             sweep(folder, header, netlist)
-    except (model.ModelError, spice.SpiceError, RawError, OSError) as error:
+    except (model.ModelError, spice.SpiceError, RawError, frame.FrameError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from orodic import chain, codes
+from orodic import chain, codes, frame
 from orodic.raw import RawError, read
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -132,6 +132,22 @@ def test_known_settling(name, hold, release, worst):
 
 def test_settling_of_the_first_frame():
     assert chain.figures(CASES / "late_settle.raw", x=0.5, limit=3.0)["settle_lsb"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_probe_periods_from_the_controller():
+    counts = frame.read()
+    assert codes.hold_to_release_periods() == (counts["TOP_RELEASE"] - counts["HOLD"]) // 16 == 14
+
+
+def test_hold_off_a_probe_peak_is_refused(monkeypatch):
+    counts = dict(frame.read(), HOLD=250)
+    monkeypatch.setattr(frame, "read", lambda: counts)
+    codes.hold_to_release_periods.cache_clear()
+    try:
+        with pytest.raises(frame.FrameError, match="230 clocks apart"):
+            codes.hold_to_release_periods()
+    finally:
+        codes.hold_to_release_periods.cache_clear()
 
 
 @pytest.mark.parametrize("name", ["no_track.raw", "no_hold.raw"])

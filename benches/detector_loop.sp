@@ -1,12 +1,13 @@
 * ==============================================================================
-* detector_loop.sp    Rectifier op-amp loop gains in both chop states
+* detector_loop.sp    Rectifier op-amp loop gains over the input swing
 * ==============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
 .include ../cells/detector.spice
 
-.param vcm = 0.9
+.param vcm   = 0.9
+.param level = 0.1
 
 * ------------------------------------------------------------------------------
 * Supplies and controls, held active
@@ -41,11 +42,11 @@ xlx1   ib_x1 ib_x1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xlx2   ib_x2 ib_x2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
-* Inputs 0.1 V above VCM (diode to HW conducting) and below (clamp conducting)
+* Inputs above VCM (diode to HW conducting) and below (clamp conducting)
 * ------------------------------------------------------------------------------
-vinp   inpsrc 0 {vcm+0.1}
+vinp   inpsrc 0 {vcm+level}
 rinp   inpsrc inp 100
-vinn   innsrc 0 {vcm-0.1}
+vinn   innsrc 0 {vcm-level}
 rinn   innsrc inn 100
 
 * ------------------------------------------------------------------------------
@@ -84,95 +85,135 @@ iisn   0 gssn dc 0 ac 0
 .control
 
 * ------------------------------------------------------------------------------
-* Tian's voltage and current injections, once per chop state
+* Tian's voltage and current injections, each level and chop state
 * ------------------------------------------------------------------------------
-let vddv = @vdda[dc]
-let pm = vector(8)
-let gbw = vector(4)
-let state = 0
-while state < 2
-  if state = 1
-    alter @vchop[dc] = 0
-    alter @vchopb[dc] = $&vddv
+* The diodes' transconductance grows with their current, so the loops are
+* read up to 0.45 V from VCM, past the C/V's largest swing (0.43 V at ff_hot).
+let levels = vector(5)
+let levels[0] = 0.1
+let levels[1] = 0.2
+let levels[2] = 0.3
+let levels[3] = 0.4
+let levels[4] = 0.45
+let nlevels = length(levels)
+let pm = vector(8*nlevels)
+let gbw = vector(4*nlevels)
+let lev = 0
+while lev < nlevels
+  let a = levels[lev]
+  alterparam level = $&a
+  reset
+  let vddv = @vdda[dc]
+  let state = 0
+  while state < 2
+    if state = 1
+      alter @vchop[dc] = 0
+      alter @vchopb[dc] = $&vddv
+    end
+
+    alter @vihp[acmag] = 1
+    alter @vihn[acmag] = 1
+    alter @visp[acmag] = 1
+    alter @visn[acmag] = 1
+    alter @iihp[acmag] = 0
+    alter @iihn[acmag] = 0
+    alter @iisp[acmag] = 0
+    alter @iisn[acmag] = 0
+    ac dec 40 1k 1g
+    let tvhp = -v(nhp)/v(ghp)
+    let tvhn = -v(nhn)/v(ghn)
+    let tvsp = -v(nssp)/v(gssp)
+    let tvsn = -v(nssn)/v(gssn)
+    let ahp = mag(v(php)/v(ghp))
+    let ahn = mag(v(phn)/v(ghn))
+    set volt = $curplot
+
+    alter @vihp[acmag] = 0
+    alter @vihn[acmag] = 0
+    alter @visp[acmag] = 0
+    alter @visn[acmag] = 0
+    alter @iihp[acmag] = 1
+    alter @iihn[acmag] = 1
+    alter @iisp[acmag] = 1
+    alter @iisn[acmag] = 1
+    ac dec 40 1k 1g
+
+    * Loop gain from both injections
+    let tihp = i(vihp)/(1 - i(vihp))
+    let tihn = i(vihn)/(1 - i(vihn))
+    let tisp = i(visp)/(1 - i(visp))
+    let tisn = i(visn)/(1 - i(visn))
+    let thp = ({$volt}.tvhp*tihp - 1)/({$volt}.tvhp + tihp + 2)
+    let thn = ({$volt}.tvhn*tihn - 1)/({$volt}.tvhn + tihn + 2)
+    let tsp = ({$volt}.tvsp*tisp - 1)/({$volt}.tvsp + tisp + 2)
+    let tsn = ({$volt}.tvsn*tisn - 1)/({$volt}.tvsn + tisn + 2)
+    let mhp = db(thp)
+    let mhn = db(thn)
+    let msp = db(tsp)
+    let msn = db(tsn)
+    let phhp = cph(thp)*180/pi
+    let phhn = cph(thn)*180/pi
+    let phsp = cph(tsp)*180/pi
+    let phsn = cph(tsn)*180/pi
+    let ghp = {$volt}.ahp
+    let ghn = {$volt}.ahn
+
+    * The last fall through 0 dB is the crossover, so a loop that rises
+    * above 0 dB again past a first crossing is read where it ends.
+    meas ac fhp when mhp=0 fall=last
+    meas ac fhn when mhn=0 fall=last
+    meas ac fsp when msp=0 fall=last
+    meas ac fsn when msn=0 fall=last
+    meas ac pmhp find phhp at=fhp
+    meas ac pmhn find phhn at=fhn
+    meas ac pmsp find phsp at=fsp
+    meas ac pmsn find phsn at=fsn
+    meas ac ahp1 find ghp at=1e6
+    meas ac ahn1 find ghn at=1e6
+
+    let k = 8*lev + 4*state
+    let pm[k] = 180 + pmhp
+    let pm[k+1] = 180 + pmhn
+    let pm[k+2] = 180 + pmsp
+    let pm[k+3] = 180 + pmsn
+    let gbw[4*lev + 2*state] = ahp1
+    let gbw[4*lev + 2*state + 1] = ahn1
+    let pr = pm[k]
+    let pc = pm[k+1]
+    let ps1 = pm[k+2]
+    let ps2 = pm[k+3]
+    echo "level $&a chop $&state: rectifier $&pr clamp $&pc summing $&ps1 $&ps2 deg, at $&fhp and $&fhn Hz"
+    let state = state + 1
   end
-
-  alter @vihp[acmag] = 1
-  alter @vihn[acmag] = 1
-  alter @visp[acmag] = 1
-  alter @visn[acmag] = 1
-  alter @iihp[acmag] = 0
-  alter @iihn[acmag] = 0
-  alter @iisp[acmag] = 0
-  alter @iisn[acmag] = 0
-  ac dec 40 1k 1g
-  let tvhp = -v(nhp)/v(ghp)
-  let tvhn = -v(nhn)/v(ghn)
-  let tvsp = -v(nssp)/v(gssp)
-  let tvsn = -v(nssn)/v(gssn)
-  let ahp = mag(v(php)/v(ghp))
-  let ahn = mag(v(phn)/v(ghn))
-  set volt = $curplot
-
-  alter @vihp[acmag] = 0
-  alter @vihn[acmag] = 0
-  alter @visp[acmag] = 0
-  alter @visn[acmag] = 0
-  alter @iihp[acmag] = 1
-  alter @iihn[acmag] = 1
-  alter @iisp[acmag] = 1
-  alter @iisn[acmag] = 1
-  ac dec 40 1k 1g
-
-  * Loop gain from both injections
-  let tihp = i(vihp)/(1 - i(vihp))
-  let tihn = i(vihn)/(1 - i(vihn))
-  let tisp = i(visp)/(1 - i(visp))
-  let tisn = i(visn)/(1 - i(visn))
-  let thp = ({$volt}.tvhp*tihp - 1)/({$volt}.tvhp + tihp + 2)
-  let thn = ({$volt}.tvhn*tihn - 1)/({$volt}.tvhn + tihn + 2)
-  let tsp = ({$volt}.tvsp*tisp - 1)/({$volt}.tvsp + tisp + 2)
-  let tsn = ({$volt}.tvsn*tisn - 1)/({$volt}.tvsn + tisn + 2)
-  let mhp = db(thp)
-  let mhn = db(thn)
-  let msp = db(tsp)
-  let msn = db(tsn)
-  let phhp = cph(thp)*180/pi
-  let phhn = cph(thn)*180/pi
-  let phsp = cph(tsp)*180/pi
-  let phsn = cph(tsn)*180/pi
-  let ghp = {$volt}.ahp
-  let ghn = {$volt}.ahn
-
-  meas ac fhp when mhp=0 fall=1
-  meas ac fhn when mhn=0 fall=1
-  meas ac fsp when msp=0 fall=1
-  meas ac fsn when msn=0 fall=1
-  meas ac pmhp find phhp at=fhp
-  meas ac pmhn find phhn at=fhn
-  meas ac pmsp find phsp at=fsp
-  meas ac pmsn find phsn at=fsn
-  meas ac ahp1 find ghp at=1e6
-  meas ac ahn1 find ghn at=1e6
-
-  let pm[4*state] = 180 + pmhp
-  let pm[4*state+1] = 180 + pmhn
-  let pm[4*state+2] = 180 + pmsp
-  let pm[4*state+3] = 180 + pmsn
-  let gbw[2*state] = ahp1
-  let gbw[2*state+1] = ahn1
-  let state = state + 1
+  let lev = lev + 1
 end
 
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* Half-wave margins are the first two of each state, summing the last two.
+* Each group of eight holds rectifier, clamp and the two summing loops, chop
+* state 0 then 1.
+let pm_rect = vector(2*nlevels)
+let pm_clamp = vector(2*nlevels)
+let pm_sum = vector(4*nlevels)
+let j = 0
+while j < 2*nlevels
+  let pm_rect[j] = pm[4*j]
+  let pm_clamp[j] = pm[4*j+1]
+  let pm_sum[2*j] = pm[4*j+2]
+  let pm_sum[2*j+1] = pm[4*j+3]
+  let j = j + 1
+end
 let pm_deg = vecmin(pm)
-let pm_half_deg = min(min(pm[0], pm[1]), min(pm[4], pm[5]))
-let pm_sum_deg = min(min(pm[2], pm[3]), min(pm[6], pm[7]))
+let pm_rect_deg = vecmin(pm_rect)
+let pm_clamp_deg = vecmin(pm_clamp)
+let pm_half_deg = min(pm_rect_deg, pm_clamp_deg)
+let pm_sum_deg = vecmin(pm_sum)
 let gbw_half_mhz = vecmin(gbw)
 echo "pm_deg = $&pm_deg"
 echo "pm_half_deg = $&pm_half_deg"
+echo "pm_rect_deg = $&pm_rect_deg"
+echo "pm_clamp_deg = $&pm_clamp_deg"
 echo "pm_sum_deg = $&pm_sum_deg"
 echo "gbw_half_mhz = $&gbw_half_mhz"
 .endc

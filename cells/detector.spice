@@ -34,13 +34,18 @@ xr2a  NH   r2ab VSS sky130_fd_pr__res_high_po w=0.35 l=199
 xr2b  r2ab HW   VSS sky130_fd_pr__res_high_po w=0.35 l=199
 * Lead across R2 for the diode-to-HW loop
 xc2   NH   HW   sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-* Output to NH path that lifts the clamp loop's margin by about 13 degrees.
+* Output to NH path that lifts the clamp loop's margin by about 19 degrees.
 * Every fF here adds to the crossover loss, so it is kept small.
 xc3   PH   NH   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Rectifying diodes, pre-biased by the stack in the output stage
-* Clamp: short L for its low threshold, 0.16 V from VDDA at 0.5 uA at ss_cold
-xdcl  NH   NH   PH   VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58
+* Clamp: short L for its low threshold
+xdcl  NC   NC   PH   VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5  ad=5.8  as=5.8  pd=40.58 ps=40.58
+* The clamp's transconductance grows with its current, and at its 0.5 uA peak
+* alone it would take the clamp loop's feedback factor near one. 200k in series
+* bounds it as R2 bounds the rectifier's loop, and costs 0.1 V of PH's swing:
+* PH stays 0.09 V from VDDA at ss_cold.
+xrcl  NC   NH   VSS sky130_fd_pr__res_high_po w=0.35 l=199
 * Rectifier: carries 1.5 uA at 0.4 V with QH at 0.12 V at ss_cold
 xdre  HW   HW   QH   VSS  sky130_fd_pr__nfet_01v8_lvt w=8  l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -148,11 +153,12 @@ xms3  Q    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 xms4  Q    NB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Pre-bias stack from P to Q, one PMOS and one NMOS low-Vt diode carrying the
-* 4 uA of the sink. It sets about 3 nA in the clamp and the rectifier at the
-* crossover at tt. Each device has its body on its own source, so that the
-* clamp (body on VDDA) and the rectifier (body on VSS) sit one body effect
-* above it: the PMOS is drawn in its own n-well tied to P, and the NMOS in
-* its own p-well over a deep n-well on VDDA.
+* 4 uA of the sink. It sets about 3 nA in the clamp at the crossover at tt,
+* and the count of PMOS units centres the detector's offset over the corners.
+* Each device has its body on its own source, so that the clamp (body on
+* VDDA) and the rectifier (body on VSS) sit one body effect above it: the
+* PMOS is drawn in its own n-well tied to P, and the NMOS in its own p-well
+* over a deep n-well on VDDA.
 xsp1  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsp2  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsp3  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -164,7 +170,6 @@ xsp8  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 
 xsp9  m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsp10 m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsp11 m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsp12 m    m    P    P    sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsn1  m    m    Q    Q    sky130_fd_pr__nfet_01v8_lvt w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsn2  m    m    Q    Q    sky130_fd_pr__nfet_01v8_lvt w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58
 xsn3  m    m    Q    Q    sky130_fd_pr__nfet_01v8_lvt w=20 l=1    ad=5.8 as=5.8 pd=40.58 ps=40.58

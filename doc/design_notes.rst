@@ -234,6 +234,46 @@ that each note names.
     capacitors (``detector``, schematic), so CHOP runs at CLK/4. It halves
     the chopper events of every chain run.
 
+3.21 Clamp loop unstable at its peak current
+    The ``detector_loop`` bench held the half-wave stage's input 0.1 V from
+    VCM, where the clamp carries a quarter of its peak current. With the input
+    0.4 V below VCM the clamp loop read 1.5, 3.6 and 2.7 degrees at tt,
+    ss_cold and ff_hot and -1.4 degrees at ff, 1.62 V, -40 C, and -3.3, -0.8
+    and -1.9 degrees at 0.45 V (schematic). A 20 nA step into NH with the
+    input 0.4 V below VCM still rang 1 us later at tt, and grew at ff, 1.62 V,
+    -40 C (an exploration deck that is not kept). The clamp works in weak
+    inversion, so its transconductance follows its current: at 0.5 uA it
+    raised the loop's feedback factor towards one, and the crossover moved
+    from 10 MHz at 0.1 V to 21 to 26 MHz, where the op-amp's output pole
+    leaves no phase. The bench now reads all three loops from 0.1 to 0.45 V
+    off VCM, and the row detector_half_wave_phase_margin holds the worst
+    level.
+
+    A nulling resistor of 50 or 30 kOhm in place of 95 kOhm flattened the
+    margin over the levels but lowered it everywhere, to 43.1 and 30.9 degrees
+    at tt. A resistor in series with the clamp bounds the feedback factor as
+    R2 bounds the rectifier's loop: 100 kOhm left 32.3 degrees at tt at 0.45
+    V, and 200 kOhm gives at least 54.7, 63.8 and 50.1 degrees at tt, ss_cold
+    and ff_hot over every level and 49.1 degrees at the crossings, and the
+    step then settles within 1 us at tt, ss_cold, ff_hot and ff, 1.62 V, -40
+    C. It lifts PH by up to 0.1 V at the clamp's peak, to 0.09 V from VDDA at
+    ss_cold. It also lifts Q with PH, so the off rectifier leaks less while
+    the clamp conducts: the offset moved from -0.22 to -0.27 mV at tt and the
+    code error at x = 0 to -0.68 LSB, past 0.6. A C3 of 2 um in place of 3 um
+    brought tt back but cost 8 degrees at ff_hot and took the code error at
+    ss_cold to +0.61 LSB. The stack has eleven PMOS units in place of twelve,
+    which raises the crossover current by about 5 %: the offset reads -0.20,
+    +0.20 and +0.19 mV at tt, ss_cold and ff_hot, the code error at most 0.57
+    LSB, and the sigma over 30 seeds at tt 0.429 mV (``detector``,
+    ``detector_spread``, schematic). At the crossings the offset reads +2.23
+    mV at ff, 1.62 V, 85 C and +0.81 mV at ss, 1.62 V, -40 C with passives
+    low, and -0.51 mV against -0.42 mV at ff, 1.98 V, 85 C with passives high,
+    where the lost leak moved it the other way. The chain at ss, 1.62 V, 85 C
+    with passives high, x = +0.5, where the detector's crossover is largest,
+    reads code 263, +7 LSB (ratio 263.43), against +8 LSB before (``signoff
+    sim`` of the chain with that corner defined as in
+    crossings/crossings.toml, extracted C/V).
+
 4 Reference hold
 ----------------
 

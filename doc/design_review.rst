@@ -767,3 +767,26 @@ VCM with the pole, the ripple of the new filter (+0.7 % against the old), its
 settling over a 137.5 us phase from the park and from the total level, the
 equal chop state at counts 256 and 480 at CLK/4, the current and the
 power-down paths.
+
+11 Faults found after landing
+-----------------------------
+
+The following table holds faults found in the landed design after its
+reviews, one row each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 14 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - H1
+     - Clamp loop at 0.4 V below VCM: 1.5 degrees at tt.
+     - serious
+     - 200 kOhm in series with the clamp.
+     - detector_loop, 0.1 to 0.45 V
+     - Fixed, at least 50.1 degrees (design notes, 3.21).

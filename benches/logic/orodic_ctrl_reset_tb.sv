@@ -33,12 +33,16 @@ module orodic_ctrl_reset_tb;
     end
 
     // -------------------------------------------------------------------------
-    // Two controllers from power-up, one with PD low and one with PD high
+    // Three controllers from power-up: PD low, PD tied high, PD held high
     // -------------------------------------------------------------------------
-    // The comparator input of the sleeping one is left unknown too.
-    logic        rst_n = 1'b1;
+    // The comparator input of the sleeping ones is left unknown too. PD of the
+    // third is a variable high from its declaration, so no event ever reaches
+    // the controller from it, and RST_N alone must put it to sleep.
+    logic        rst_n   = 1'b1;
+    logic        pd_held = 1'b1;
     logic [41:0] awake_outputs;
     logic [41:0] asleep_outputs;
+    logic [41:0] held_outputs;
 
     orodic_ctrl awake (
         .clk(clk), .rst_n(rst_n), .pd(1'b0), .cmp(1'b0),
@@ -58,6 +62,15 @@ module orodic_ctrl_reset_tb;
         .ref_sel(asleep_outputs[29:20]), .cm_n(asleep_outputs[19:10]), .code(asleep_outputs[9:0])
     );
 
+    orodic_ctrl held (
+        .clk(clk), .rst_n(rst_n), .pd(pd_held), .cmp(1'bx),
+        .pda_n(held_outputs[41]), .park_n(held_outputs[40]), .tot(held_outputs[39]),
+        .c1_n(held_outputs[38]), .trk(held_outputs[37]), .samp(held_outputs[36]),
+        .top_n(held_outputs[35]), .cmpclk(held_outputs[34]), .chop(held_outputs[33]),
+        .az1(held_outputs[32]), .az2(held_outputs[31]), .valid(held_outputs[30]),
+        .ref_sel(held_outputs[29:20]), .cm_n(held_outputs[19:10]), .code(held_outputs[9:0])
+    );
+
     // -------------------------------------------------------------------------
     // Unknown bits
     // -------------------------------------------------------------------------
@@ -75,13 +88,18 @@ module orodic_ctrl_reset_tb;
     task automatic count_unknown(input string when);
         int awake_found;
         int asleep_found;
+        int held_found;
         awake_found  = unknown_bits(awake_outputs);
         asleep_found = unknown_bits(asleep_outputs);
+        held_found   = unknown_bits(held_outputs);
         instants++;
-        unknown += awake_found + asleep_found;
-        if (awake_found + asleep_found > 0)
-            $display("FAIL %s: %0d unknown with PD low ('b%b), %0d with PD high ('b%b)",
-                     when, awake_found, awake_outputs, asleep_found, asleep_outputs);
+        unknown += awake_found + asleep_found + held_found;
+        if (awake_found > 0)
+            $display("FAIL %s: %0d unknown with PD low ('b%b)", when, awake_found, awake_outputs);
+        if (asleep_found > 0)
+            $display("FAIL %s: %0d unknown with PD tied high ('b%b)", when, asleep_found, asleep_outputs);
+        if (held_found > 0)
+            $display("FAIL %s: %0d unknown with PD held high ('b%b)", when, held_found, held_outputs);
     endtask
 
     // -------------------------------------------------------------------------

@@ -467,15 +467,21 @@ of the 16 periods.
 8 Controller
 ------------
 
-The controller (rtl/orodic_ctrl.sv) is synthesisable SystemVerilog. Its
-testbench (benches/logic) runs it around the model in Icarus and checks every
-output against the frame table at every clock, the hold and top-plate release
-on multiples of 16, the sensor switches on counts 4 modulo 16, the SAR search
-against the model's comparator over eleven frames from code 0 to 1023, VALID
-and CODE, PD raised mid-frame with CLK stopped, the PD release window and
-RST_N. A reset test counts every output bit that is X or Z after RST_N. The
-``logic`` bench runs both on the RTL and on a netlist that it synthesises
-itself with Yosys onto sky130_fd_sc_hd, simulated with the kit's cell models.
+The controller (rtl/orodic_ctrl.sv) is synthesisable SystemVerilog. PD and
+RST_N each have a two-register synchroniser with an asynchronous set of its
+own, so either one parks the macro at once, whatever the other did before,
+and the controller wakes at the second rising CLK edge after the later of the
+two is released. Its testbench (benches/logic) runs it around the model in
+Icarus and checks every output against the frame table at every clock, the
+hold and top-plate release on multiples of 16, the sensor switches on counts
+4 modulo 16, the SAR search against the model's comparator over eleven frames
+from code 0 to 1023, VALID and CODE, PD raised mid-frame with CLK stopped, the
+PD release window and RST_N. A reset test runs three controllers, with PD
+low, PD tied high and PD a variable that is high from its declaration and so
+never changes, lets RST_N fall with CLK stopped, and counts every output bit
+that is X or Z after it. The ``logic`` bench runs both on the RTL and on a
+netlist that it synthesises itself with Yosys onto sky130_fd_sc_hd, simulated
+with the kit's cell models.
 
 In the sign-off run the ``logic`` bench reads 0 failures and 0 unknown
 outputs on the RTL and on the netlist (rows logic_bench and logic_reset). Its

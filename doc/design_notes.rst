@@ -410,6 +410,22 @@ that each note names.
     is now low in power-down (pda_n, park_n, c1_n, top_n and cm_n are active
     low), and the operating point converges directly in the parked state.
 
+7.3 RST_N missed while PD was already high
+    In a testbench whose PD is a variable high from its declaration
+    (``logic pd = 1;``), with CLK stopped, the fall of RST_N left every
+    output but CODE unknown on the RTL until the first rising CLK edge after
+    RST_N's release. The sleep request of note 7.1, pd | !rst_n, was already
+    high, so RST_N made no edge on the synchroniser's set. A netlist sets on
+    the level and was not affected, and the reset test tied PD to a
+    constant, whose change at time 0 Icarus delivers, so it passed. PD and
+    RST_N now have a two-flop synchroniser each, each with one asynchronous
+    set of its own as Yosys requires, and the controller sleeps while either
+    output is high, so the release still comes at the second rising edge
+    after the later of the two. The reset test has a third controller whose
+    PD is high from its declaration: 64 unknown output bits on the RTL
+    before the change and 0 after, and 0 on the netlist both times
+    (``logic`` bench).
+
 8 Benches
 ---------
 

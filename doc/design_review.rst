@@ -790,3 +790,10 @@ reviews, one row each.
      - 200 kOhm in series with the clamp.
      - detector_loop, 0.1 to 0.45 V
      - Fixed, at least 50.1 degrees (design notes, 3.21).
+   * - H2
+     - RST_N falling with PD high since time 0 and CLK stopped left the RTL's
+       outputs unknown.
+     - minor
+     - RST_N gets its own synchroniser and asynchronous set.
+     - logic_reset, third controller
+     - Fixed, 0 unknown (design notes, 7.3).

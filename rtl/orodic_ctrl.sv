@@ -57,21 +57,28 @@ module orodic_ctrl (
     // -------------------------------------------------------------------------
     // PD and RST_N assert the parked state at once, without a clock, so a
     // macro whose clock stops with PD still powers down. Only the release
-    // is synchronised.
+    // is synchronised. Each input has its own synchroniser and asynchronous
+    // set: a set on pd | !rst_n would miss the fall of RST_N while PD is
+    // already high.
     logic [1:0] pd_sync;
-    logic       sleep_request;
+    logic [1:0] reset_sync;
     logic       asleep;
 
-    assign sleep_request = pd | !rst_n;
-
-    always_ff @(posedge clk or posedge sleep_request) begin
-        if (sleep_request)
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd)
             pd_sync <= 2'b11;
         else
             pd_sync <= {pd_sync[0], 1'b0};
     end
 
-    assign asleep = pd_sync[1];
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b11;
+        else
+            reset_sync <= {reset_sync[0], 1'b0};
+    end
+
+    assign asleep = pd_sync[1] | reset_sync[1];
 
     // -------------------------------------------------------------------------
     // Sequencer

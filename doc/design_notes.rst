@@ -272,7 +272,8 @@ that each note names.
     with passives high, x = +0.5, where the detector's crossover is largest,
     reads code 263, +7 LSB (ratio 263.43), against +8 LSB before (``signoff
     sim`` of the chain with that corner defined as in
-    crossings/crossings.toml, extracted C/V).
+    crossings/crossings.toml, extracted C/V), and the detector bench reads
+    +2.63 mV there against +2.70 mV before.
 
 4 Reference hold
 ----------------

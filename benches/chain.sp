@@ -15,8 +15,9 @@
 
 .include benches/chain_common.spice
 
-* PD falls at 9 us, in the clock period that ends two edges before the peak at
-* 10 us, so frame count 0 lands on that peak.
+* PD falls at 9 us, in the clock period that ends one rising edge before the
+* peak at 10 us, so that peak's edge is the second after PD falls and frame
+* count 0 lands on it.
 vpd    pdsrc 0 pwl(0 {vdd} 9u {vdd} 9.002u 0)
 
 .include benches/chain_settings.spice

@@ -57,11 +57,13 @@ VALID       output    High for one clock when CODE changes
 The pins obey the following rules.
 
 - The probe's positive peak falls on a rising CLK edge.
-- PD must fall in the clock period that ends two rising edges before an edge
-  that carries the probe's positive peak. PD is synchronised by two
-  registers, so that peak edge becomes count 0 of the frame wherever PD falls
-  inside its period. Section 7.3 gives the error when PD falls in another
-  period.
+- PD must fall in the clock period that ends one rising edge before an edge
+  that carries the probe's positive peak, so that this peak edge is the
+  second rising edge after PD falls. PD is synchronised by two registers, so
+  that peak edge becomes count 0 of the frame wherever PD falls inside its
+  period. On transistors, PD falling one period early fails the
+  specification's transfer limit at ss, 1.62 V, 85 C, x = +0.5: the first
+  code reads +9 LSB there with passives high (design notes, 7.4).
 - PD asserts the power-down state at once, with CLK running or stopped. RST_N
   asserts the same state and also clears CODE.
 
@@ -141,9 +143,13 @@ ff_hot               -1 LSB      -1 LSB      +0 LSB
 ff_hot at 1.62 V     —           —           +5 LSB
 ==================== =========== =========== ===========
 
-The chain at the four crossings of the ranges reads -1 to +5 LSB
-(doc/crossings.md, ``make crossings`` on 3862101, extracted C/V): the
-detector's crossover at 1.62 V and 85 C gives the +5 LSB (section 12).
+The chain at the four crossings of the ranges that ``make crossings`` runs
+(ss_cold, ff at 1.62 V and 85 C with passives low, ss at 1.62 V and -40 C
+with passives low, and ff at 1.98 V and 85 C with passives high) reads -1 to
++4 LSB (doc/crossings.md, ``make crossings`` on 6c1dcf2, extracted C/V): the
+detector's crossover at 1.62 V and 85 C gives the +4 LSB (section 12). ss at
+1.62 V and 85 C is not among them. There, with passives high, one chain run
+reads +7 LSB at x = +0.5 (design notes, 3.21).
 
 The figure shows the transfer error against x from the model over 33 values
 of x (``model_sweep``, with the block parameters of each corner from the
@@ -462,7 +468,9 @@ doc/records.md with their run. The model's error over the 16 clock periods in
 which PD can fall, its transfer error over 1,000 offset draws, and the chain's
 mismatch at x = -0.5 are given there. In ``make records`` on aecefbd the
 model's first code reads +0 LSB at x = +0.5 and -0.5 for PD falling in any
-of the 16 periods.
+of the 16 periods. That table holds for the model only: on transistors, PD
+falling one period early fails the transfer limit at ss, 1.62 V, 85 C,
+x = +0.5 (section 2).
 
 8 Controller
 ------------
@@ -624,26 +632,34 @@ aecefbd the budget then leaves about 38 CPU-minutes for the array's wiring.
 -------------
 
 One item stands in ``signoff/pending``, the crossings of the ranges, which no
-sign-off row covers and ``make crossings`` runs (doc/crossings.md, run on
-3862101, every block on its schematic but the C/V, which is extracted).
+sign-off row covers. ``make crossings`` runs four of them: ss_cold, ff at
+1.62 V and 85 C with passives low, ss at 1.62 V and -40 C with passives low,
+and ff at 1.98 V and 85 C with passives high (doc/crossings.md, run on
+6c1dcf2, every block on its schematic but the C/V, which is extracted). ss at
+1.62 V and 85 C is not among them.
 
-- The detector's offset reads +2.57 mV at ff, 1.62 V, 85 C, +0.83 mV at ss,
-  1.62 V, -40 C with passives low and -0.42 mV at ff, 1.98 V, 85 C with
-  passives high, against ±0.3 mV, and its code error misses 0.6 LSB at eight
-  of the nine test points there, up to +5.29 LSB at x = +0.5 at ff, 1.62 V,
-  85 C. The cause is the pre-bias stack's crossover current through R2, which
-  follows the supply and temperature through body effect (design notes, 3.16
-  to 3.18). Three attempts are recorded (design notes, 3.16, 3.17 and 3.19),
-  and the clamp's n-well change of the third was reviewed and not built
-  (design review, section 10, G2).
-- VDET's change over the last probe period reaches 0.066 LSB at x = 0 and
+- The detector's offset reads +2.23 mV at ff, 1.62 V, 85 C, +0.81 mV at ss,
+  1.62 V, -40 C with passives low and -0.51 mV at ff, 1.98 V, 85 C with
+  passives high, against ±0.3 mV, and its code error misses 0.6 LSB at seven
+  of the nine test points there, up to +4.60 LSB at x = +0.5 at ff, 1.62 V,
+  85 C. At ss, 1.62 V, 85 C with passives high the detector bench reads
+  +2.63 mV (design notes, 3.21). The cause is the pre-bias stack's crossover
+  current through R2, which follows the supply and temperature through body
+  effect (design notes, 3.16 to 3.18). Three attempts are recorded (design
+  notes, 3.16, 3.17 and 3.19), and the clamp's n-well change of the third
+  was reviewed and not built (design review, section 10, G2).
+- VDET's change over the last probe period reaches 0.065 LSB at x = 0 and
   0.058 LSB at x = +0.5 at ss, 1.62 V, -40 C with passives low, against
   0.05 LSB; there it still creeps with the C/V's Rf·Cf in the total phase.
-- The chain reads -1 to +5 LSB over the crossings, within the
-  specification's 8 LSB; the +5 LSB at ff, 1.62 V, 85 C, x = +0.5 is past
+- The chain reads -1 to +4 LSB over the four crossings, within the
+  specification's 8 LSB; the +4 LSB at ff, 1.62 V, 85 C, x = +0.5 is past
   the plan's aim of 3 LSB, and the sign-off row transfer_error_low_supply
-  runs that point in CI (+5 LSB in the run of aecefbd).
+  runs that point in CI (+5 LSB in the run of aecefbd). At ss, 1.62 V, 85 C
+  with passives high one chain run reads +7 LSB at x = +0.5 (design notes,
+  3.21).
 
-The rectifier loops' phase margin is at least 49.9 degrees at every corner
-and crossing, and the array's leak into VDET at most 0.033 nA. The CI budget
+Read from 0.1 to 0.45 V off VCM, the rectifier loops' phase margin is at
+least 48.7 degrees at the four crossings (the summing loop at ss, 1.62 V,
+-40 C with passives low) and both half-wave loops keep at least 49.1
+degrees there. The array's leak into VDET is at most 0.033 nA. The CI budget
 of 150 CPU-minutes and 100 minutes on two cores is met (section 11).

@@ -427,6 +427,22 @@ that each note names.
     before the change and 0 after, and 0 on the netlist both times
     (``logic`` bench).
 
+7.4 PD release rule one clock off
+    The pin rule asked PD to fall in the clock period that ends two rising
+    edges before an edge carrying the probe's positive peak, while the
+    controller takes count 0 at the second rising edge after PD falls, so a
+    PD released as worded put every event of the frame one clock, 22.5
+    degrees of the probe, early. The chain bench released PD one period later
+    than the rule's words, at 9 us, so every row read the intended frame. The
+    rule now names the period that ends one rising edge before the peak's
+    edge. With PD at 8.4 us instead, in the period that the old words gave,
+    the chain reads code 265, +9 LSB, at ss, 1.62 V, 85 C with passives high,
+    x = +0.5, against +7 LSB with PD at 9 us (``signoff sim`` of a copy of the
+    chain bench, corner defined as in crossings/crossings.toml, extracted
+    C/V, with the clamp's series resistor of note 3.21). The model's
+    16-period record reads +0 LSB for PD in every period, so it holds for the
+    model only.
+
 8 Benches
 ---------
 

@@ -165,9 +165,9 @@ design where the part was still being drawn.
      - Nothing aligns the frame with the probe, so the error depends on when
        PD is released.
      - serious
-     - PD must fall in the clock period that ends two rising edges before an
-       edge that carries the probe's positive peak, which makes that edge
-       count 0.
+     - PD must fall in the clock period that ends one rising edge before an
+       edge that carries the probe's positive peak, so that this peak edge is
+       the second rising edge after PD falls and becomes count 0.
      - chain and chain_early, transfer_error_early_release
      - Fixed. The rule is part of the pin description, and ``chain_early``
        releases PD at 8.8 us instead of 9 us: -1 LSB at tt, x = +0.5, the same
@@ -797,3 +797,9 @@ reviews, one row each.
      - RST_N gets its own synchroniser and asynchronous set.
      - logic_reset, third controller
      - Fixed, 0 unknown (design notes, 7.3).
+   * - H3
+     - PD rule one clock early: +9 LSB at ss, 1.62 V, 85 C, x = +0.5.
+     - moderate
+     - Period ending one rising edge before the peak's edge.
+     - chain, PD at 9 us
+     - Fixed (design notes, 7.4).

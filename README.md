@@ -64,12 +64,16 @@ them).
 
 Every row of the sign-off is met, and its last line is `SIGNOFF PASS orodic`.
 What stays open is the detector at the crossings of the ranges, which no
-sign-off row covers but `make crossings` runs (doc/crossings.md): its offset
-reaches +2.57 mV and its code error +5.29 LSB at ff, 1.62 V, 85 C, the
-change of VDET over the last probe period 0.066 LSB at ss, 1.62 V, -40 C
-with passives low, and the chain reads up to +5 LSB there against the plan's
-aim of 3, within the specification's 8. It stands in `signoff/pending` with
-its figures and its three recorded attempts.
+sign-off row covers. `make crossings` runs four of them (ss_cold, ff at
+1.62 V and 85 C with passives low, ss at 1.62 V and -40 C with passives low,
+and ff at 1.98 V and 85 C with passives high; doc/crossings.md, run on
+6c1dcf2): the detector's offset reaches +2.23 mV and its code error
++4.60 LSB at ff, 1.62 V, 85 C, the change of VDET over the last probe period
+0.065 LSB at ss, 1.62 V, -40 C with passives low, and the chain reads up to
++4 LSB there against the plan's aim of 3, within the specification's 8. ss
+at 1.62 V and 85 C is not among them; there, with passives high, one chain
+run reads +7 LSB at x = +0.5 (design notes, 3.21). The item stands in
+`signoff/pending` with its figures and its three recorded attempts.
 
 The whole of `.ci/run` ran on two fresh clones of commit aecefbd with an
 empty HOME, side by side on 2026-12-25 (`/usr/bin/time -v`, user plus system

@@ -10,10 +10,13 @@ below come from the sign-off run of .ci/run on a fresh clone of commit aecefbd (
 
 ## 1 Power-down release
 
-PD must fall in the clock period that ends two rising edges before an edge
-carrying the probe's positive peak (period 0). Period k lies k clocks earlier,
-so frame count 0 falls k clocks (45 degrees of the probe each) before a peak.
-The table gives the transfer error of the first code.
+PD must fall in the clock period that ends one rising edge before an edge
+carrying the probe's positive peak (period 0), so that this peak edge is the
+second rising edge after PD falls. Period k lies k clocks earlier, so frame
+count 0 falls k clocks (22.5 degrees of the probe each) before a peak. The
+table gives the model's transfer error of the first code, and holds for the
+model only: on transistors, PD falling in period 1 fails the specification's
+transfer limit at ss, 1.62 V, 85 C, x = +0.5 (datasheet, section 2).
 
 | Period | Error at x = +0.5 (LSB) | Error at x = -0.5 (LSB) |
 |---|---|---|

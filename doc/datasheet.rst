@@ -259,8 +259,12 @@ design.
   ratio keeps 3σ of that spread clear of the region where both diodes conduct.
 
 The half-wave stage has a gain of 0.5, so its output swings at most 0.2 V from
-VCM for 0.4 V at vcv, and its output nodes stay at least 0.15 V inside the
-rails at ss_cold. The summing stage takes VIN with a weight of 1.5 and the
+VCM for 0.4 V at vcv. The clamp diode has 200 kOhm in series, as the
+rectifying diode has R2 in its loop. Its transconductance follows its
+current, and at its peak of about 0.5 uA the diode alone would take the clamp
+loop's feedback factor near one, where the op-amp's output pole leaves no
+phase. The resistor lifts PH by up to 0.1 V at that peak, and the output nodes
+stay at least 0.09 V inside the rails at ss_cold. The summing stage takes VIN with a weight of 1.5 and the
 half-wave output with a weight of 6, so the detector's gain G is 1.5. The
 half-wave stage's GBW is at least 20 MHz.
 

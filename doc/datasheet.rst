@@ -23,7 +23,7 @@ trim.
 
 Every figure in this datasheet names its source. The sign-off run quoted is
 ``make signoff`` (``signoff run signoff/orodic.toml`` and ``signoff run
-signoff/cv.toml``) run by ``.ci/run`` on a fresh clone of commit aecefbd
+signoff/cv.toml``) run by ``.ci/run`` on a fresh clone of commit e97c027
 (2026-12-25, six cores), and the records are those of ``make records`` on the
 same tree after it. Where a section quotes an earlier run for comparison, it
 names it. The run simulates every analog block as transistors, the C/V
@@ -108,7 +108,7 @@ count 0, and codes then repeat every 320 us.
 
 The following table gives the rows of the specification and of the blocks
 with their least, typical and greatest figures over the corners of each row,
-from the sign-off run of commit aecefbd. Typical is tt, and a range where tt
+from the sign-off run of commit e97c027. Typical is tt, and a range where tt
 has several test points. A row that the specification states at one corner
 has that corner alone. The status is the sign-off tool's. Its "schematic"
 means that not every block is drawn: the C/V converter is simulated from its
@@ -127,20 +127,19 @@ ranges, which no sign-off row covers; section 12 gives them.
 
 The transfer error is the first code after power-down release less
 1024·C1/(C1+C2), with C1 = 3 pF/(1+x) and C2 = 3 pF/(1-x). The following
-table gives it from the ``chain`` bench of the sign-off run of aecefbd, with
+table gives it from the ``chain`` bench of the sign-off run of e97c027, with
 the row transfer_error_low_supply at ff, 1.62 V, 85 C with passives low
-(ff_hot's passives) beside it. The codes at tt at x = +0.5, 0 and -0.5 moved
-from 256, 512 and 768 to 255, 511 and 768 with the detector's lossy integrator (design notes,
-3.19); the detector's own code error at tt reads -0.44, -0.59 and -0.27 LSB
-at x = +0.5, 0 and -0.5.
+(ff_hot's passives) beside it. The detector's own code error at tt reads
+-0.41, -0.57 and -0.27 LSB at x = +0.5, 0 and -0.5, and the codes at tt are
+255, 511 and 768.
 
 ==================== =========== =========== ===========
 Corner               x = -0.5    x = 0       x = +0.5
 ==================== =========== =========== ===========
 tt                   +0 LSB      -1 LSB      -1 LSB
 ss_cold              +1 LSB      +1 LSB      +1 LSB
-ff_hot               -1 LSB      -1 LSB      +0 LSB
-ff_hot at 1.62 V     —           —           +5 LSB
+ff_hot               -1 LSB      -1 LSB      -1 LSB
+ff_hot at 1.62 V     —           —           +4 LSB
 ==================== =========== =========== ===========
 
 The chain at the four crossings of the ranges that ``make crossings`` runs
@@ -153,7 +152,7 @@ reads +7 LSB at x = +0.5 (design notes, 3.21).
 
 The figure shows the transfer error against x from the model over 33 values
 of x (``model_sweep``, with the block parameters of each corner from the
-sign-off run of aecefbd and the extracted C/V), as the model's codes (steps)
+sign-off run of e97c027 and the extracted C/V), as the model's codes (steps)
 and its unquantised code (lines), with the transistor points of the
 ``chain`` bench of that run as circles. It is made by ``doc/plots/make_plots.py``.
 
@@ -161,28 +160,28 @@ and its unquantised code (lines), with the transistor points of the
 
 The model's nonlinearity is the largest distance of its unquantised code from
 the straight line through its values at x = -0.5 and +0.5, in LSB, so that
-gain and offset are removed. It is 0.117 LSB at tt, 0.081 LSB at ss_cold and
-0.123 LSB at ff_hot (``model_sweep``, stretch row model_linearity, limit 1
-LSB; 0.051, 0.224 and 0.113 LSB before the detector's change, in the run of
-055311e). Over the 33 points the model's code differs from the ideal by at most 0
-LSB at tt and 1 LSB at ss_cold and ff_hot.
+gain and offset are removed. It is 0.109 LSB at tt, 0.088 LSB at ss_cold and
+0.082 LSB at ff_hot (``model_sweep``, stretch row model_linearity, limit 1
+LSB; 0.117, 0.081 and 0.123 LSB in the run of aecefbd, before the clamp's
+series resistor). Over the 33 points the model's code differs from the ideal
+by at most 0 LSB at tt and ff_hot and 1 LSB at ss_cold.
 
 4.2 Mismatch
 ~~~~~~~~~~~~
 
 Over ten fixed mismatch seeds at tt the chain's transfer error has a sigma of
-0.82 LSB at x = +0.5 (row mismatch_spread, stretch, limit 2 LSB; 0.63 LSB in
-the run of 055311e before the detector's change). Ten quantised codes
-scatter this much about the model's 0.98 LSB over 1,000 draws
-(doc/records.md). It is 0.32 LSB at x = -0.5 (row mismatch_spread_low, run
-by ``make records`` on aecefbd, doc/records.md), against the model's
-0.44 LSB. The block offsets' sigmas over 30 fixed seeds are 0.431 mV for the
+0.94 LSB at x = +0.5 (row mismatch_spread, stretch, limit 2 LSB; 0.82 LSB in
+the run of aecefbd, before the clamp's series resistor). Ten quantised codes
+scatter this much about the model's 0.97 LSB over 1,000 draws
+(doc/records.md). It is 0.52 LSB at x = -0.5 (row mismatch_spread_low, run
+by ``make records`` on e97c027, doc/records.md), against the model's
+0.43 LSB. The block offsets' sigmas over 30 fixed seeds are 0.429 mV for the
 detector, 0.0045 mV for the hold and 0.088 mV for the comparator, against
 budgets of 0.5, 0.5 and 0.25 mV (section 5.5). The model's mean error over
-the draws is -0.41 LSB at x = +0.5, where the detector's own code error at
-tt is -0.44 LSB. The figure sets the model's transfer error over 1,000 draws
+the draws is -0.37 LSB at x = +0.5, where the detector's own code error at
+tt is -0.41 LSB. The figure sets the model's transfer error over 1,000 draws
 of those offsets (doc/records.md) beside the chain's ten seeds at each end,
-all from the sign-off run of aecefbd and ``make records`` after it.
+all from the sign-off run of e97c027 and ``make records`` after it.
 
 .. image:: plots/mismatch.png
 
@@ -228,10 +227,9 @@ keeps the top levels uncompressed at 1.62 V. The RC² behind it (120 kOhm and
 32 pF, then 600 kOhm into the 8 pF load) then settles on a slowest pole of
 7.2 us at tt. VDET's change over the last probe period of each 137.5 us
 phase is at most 0.031 LSB at the three corners (row settling, sign-off run
-of aecefbd). The ripple is 1.04 % at tt and 1.36 % at ff_hot (0.97 and
-1.19 % before), the same fraction of both voltages at the sampling instants,
-and the detector's code error at the three test points stays within
-0.6 LSB (design notes, 3.19).
+of e97c027). The ripple is 1.04 % at tt and 1.35 % at ff_hot, the same
+fraction of both voltages at the sampling instants, and the detector's code
+error at the three test points stays within 0.6 LSB (design notes, 3.19).
 
 Three parts of the detector's offset are not chopped and are bounded by
 design.
@@ -264,9 +262,13 @@ rectifying diode has R2 in its loop. Its transconductance follows its
 current, and at its peak of about 0.5 uA the diode alone would take the clamp
 loop's feedback factor near one, where the op-amp's output pole leaves no
 phase. The resistor lifts PH by up to 0.1 V at that peak, and the output nodes
-stay at least 0.09 V inside the rails at ss_cold. The summing stage takes VIN with a weight of 1.5 and the
-half-wave output with a weight of 6, so the detector's gain G is 1.5. The
-half-wave stage's GBW is at least 20 MHz.
+stay at least 0.09 V inside the rails at ss_cold. There the half-wave
+op-amp's gain at 1 MHz falls at the clamp's peak, from 14.0 at 0.1 V to 8.9
+at 0.4 V (``detector_loop``), where it was 13.3 without the resistor. Over
+0.1 to 0.45 V that gain is at least 14.0 at tt and 17.1 at ff_hot, so the
+stage's GBW lies under the 20 MHz of the plan. The summing stage takes VIN
+with a weight of 1.5 and the half-wave output with a weight of 6, so the
+detector's gain G is 1.5.
 
 The detector is measured on one instance at vcv amplitudes of 0.1, 0.15, 0.3
 and 0.4 V. Its offset at VDET is the intercept of the 0.1 V and 0.4 V levels,
@@ -276,14 +278,31 @@ the detector's own code error 1024·V1/Vt at the amplitude pairs of the three
 test points (0.1/0.4, 0.15/0.3 and 0.3/0.4 V).
 
 The chopped op-amps' residual input-referred offset exceeds 0.03 mV at ss_cold
-and ff_hot. With the lossy integrator the offset reads -0.216, +0.182 and
-+0.287 mV at tt, ss_cold and ff_hot, and the detector's code error at the
-three test points at most 0.59 LSB (``detector`` bench of the sign-off run of
-aecefbd, schematic), but not at the crossings of the ranges, where the
-diodes' crossover current follows the supply and temperature (section 12).
-Over 30 fixed seeds at tt its offset has a sigma of 0.431 mV. Both rectifier
-loops keep at least 52.3 degrees of phase margin at the three corners and
-49.9 degrees at the crossings.
+and ff_hot. The offset reads -0.199, +0.195 and +0.192 mV at tt, ss_cold and
+ff_hot, and the detector's code error at the three test points at most
+0.57 LSB (``detector`` bench of the sign-off run of e97c027, schematic), but
+not at the crossings of the ranges, where the diodes' crossover current
+follows the supply and temperature (section 12). Over 30 fixed seeds at tt
+its offset has a sigma of 0.429 mV.
+
+The ``detector_loop`` bench reads the loop gains of both half-wave loops and
+of the summing loop with the input held 0.1, 0.2, 0.3, 0.4 and 0.45 V from
+VCM, in both chop states, since the diodes' transconductance follows their
+current and the C/V swings up to 0.43 V at ff_hot. The following table gives
+the worst phase margin of each loop over those levels in the sign-off run of
+e97c027 (schematic) and over the four crossings of ``make crossings`` on
+6c1dcf2.
+
+============================== ========== ========== ========== ===========
+Loop                           tt         ss_cold    ff_hot     Crossings
+============================== ========== ========== ========== ===========
+Clamp (PH to NH)               54.7 deg   63.8 deg   50.1 deg   49.1 deg
+Rectifier (QH to HW and NH)    73.1 deg   72.3 deg   70.6 deg   59.4 deg
+Summing                        59.3 deg   64.7 deg   52.4 deg   48.7 deg
+============================== ========== ========== ========== ===========
+
+The clamp loop's worst level is 0.45 V, and the summing loop's worst crossing
+is ss, 1.62 V, -40 C with passives low.
 
 5.2 Comparator
 ~~~~~~~~~~~~~~
@@ -379,7 +398,7 @@ Block       Figures at tt                                                      C
 =========== ================================================================= ========
 bias        2.02 uA per output, 1.53 uA at ss_cold, start-up 8.6 us            11.9 uA
 cv          GBW 9.64 MHz, phase margin 66.3 deg, Rf 3.3 MOhm, Cf 10 pF         31.9 uA
-detector    chopped, offset at VDET -0.22 mV, sigma 0.431 mV, ripple 1.04 %    20.1 uA
+detector    chopped, offset at VDET -0.20 mV, sigma 0.429 mV, ripple 1.04 %    20.1 uA
 refhold     flip-around hold, offset sigma 0.0045 mV, pedestal at most 0.033   12.2 uA
 sar_dac     1024 units of 7.84 fF, each its own instance, replica top plate    0
 comparator  two stages with offset storage, gain 99 to 102, sigma 0.088 mV     6.2 uA
@@ -443,9 +462,9 @@ Ladder R1, kOhm (passives)                120.0         128.4         109.3
 Ladder C1, pF (passives)                  32.08         35.82         28.51
 Ladder R2, kOhm (passives)                599.1         641.0         546.2
 Load at VDET, pF (passives)               8.04          8.99          7.13
-Detector offset at VDET, mV (detector)    -0.216        +0.182        +0.287
-Detector gain error, % (detector)         -0.86         -0.90         -1.16
-Detector ripple, % (detector)             1.04          0.80          1.36
+Detector offset at VDET, mV (detector)    -0.199        +0.195        +0.192
+Detector gain error, % (detector)         -0.85         -0.87         -1.14
+Detector ripple, % (detector)             1.04          0.80          1.35
 Hold offset at 0.95 V, mV (refhold)       -0.0021       -0.0006       -0.0023
 Hold offset at 1.28 V, mV (refhold)       -0.0207       -0.0334       -0.0192
 Comparator offset, code 0 to 1, mV        -0.0088       -0.0049       -0.0225
@@ -463,14 +482,14 @@ The ``model`` bench runs the block benches, the model and the chain on
 transistors at the same x and prints the model's code less the transistors'
 code. In the sign-off run it reads +0, +1 and +1 LSB at x = -0.5, 0 and +0.5
 at tt (row model_agreement, ±2 LSB): the transistors read 511 and 255 at
-x = 0 and +0.5, where the detector's own code error at tt is -0.59 and
--0.44 LSB (section 5.1), and the model, which takes the detector's offset as
+x = 0 and +0.5, where the detector's own code error at tt is -0.57 and
+-0.41 LSB (section 5.1), and the model, which takes the detector's offset as
 one intercept, reads 512 and 256.
 
 Records too long for CI run on the model with ``make records`` and are kept in
 doc/records.md with their run. The model's error over the 16 clock periods in
 which PD can fall, its transfer error over 1,000 offset draws, and the chain's
-mismatch at x = -0.5 are given there. In ``make records`` on aecefbd the
+mismatch at x = -0.5 are given there. In ``make records`` on e97c027 the
 model's first code reads +0 LSB at x = +0.5 and -0.5 for PD falling in any
 of the 16 periods. That table holds for the model only: on transistors, PD
 falling one period early fails the transfer limit at ss, 1.62 V, 85 C,
@@ -509,14 +528,14 @@ times the product's 1.6 MHz. The following table gives its figures.
 ====================================== ========== ========== ========
 Figure                                 Slow       Fast       Limit
 ====================================== ========== ========== ========
-Setup slack at 50 ns, 5 % derate       12.66 ns   14.00 ns   0 ns
-Hold slack, 5 % derate                 0.580 ns   0.121 ns   0 ns
+Setup slack at 50 ns, 5 % derate       12.65 ns   13.99 ns   0 ns
+Hold slack, 5 % derate                 0.427 ns   0.118 ns   0 ns
 ====================================== ========== ========== ========
 
-The routed controller has 352 cells besides fill and tap cells, and 0
+The routed controller has 325 cells besides fill and tap cells, and 0
 detailed-routing, antenna and DRC violations. Its power, from the flow's
 report with the clock at the product's 625 ns and the tool's default
-switching activity, is 9.44 uW at the higher of the two corners (fast).
+switching activity, is 9.53 uW at the higher of the two corners (fast).
 
 9 Layout
 --------
@@ -532,10 +551,10 @@ around a common-centroid input pair and passes DRC and LVS in
 ---------
 
 The first figure shows the first conversion after PD release at tt, x = +0.5,
-from the ``chain`` bench run by ``signoff sim`` on the tree of aecefbd
+from the ``chain`` bench run by ``signoff sim`` on the tree of e97c027
 (schematic with the extracted C/V), which reads the sign-off run's code. The second shows the C/V loop gain in both phases at x = -0.5 and +0.5
 at every corner, from the ``cv_loop`` bench of ``signoff run
-signoff/cv.toml`` (extracted) in the sign-off run of aecefbd. Both are made
+signoff/cv.toml`` (extracted) in the sign-off run of e97c027. Both are made
 by ``doc/plots/make_plots.py``.
 
 .. image:: plots/chain_frame.png
@@ -547,28 +566,28 @@ by ``doc/plots/make_plots.py``.
 
 CI runs ``.ci/run`` on a machine that may have only 2 cores and gets 120
 minutes there, so its budget is 150 CPU-minutes (user plus system time) and
-100 minutes of wall time on two cores. Two fresh clones of commit aecefbd with
+100 minutes of wall time on two cores. Two fresh clones of commit e97c027 with
 an empty HOME ran ``/usr/bin/time -v bash .ci/run`` side by side on
 2026-12-25, one under ``taskset -c 0,1`` (two cores, ``nproc`` reads 2) and one
 under ``taskset -c 2-7`` on the six other cores. The following table gives
-both, beside the runs of 055311e in the same set-up.
+both, beside the runs of aecefbd in the same set-up.
 
 ================================= ============ ============ ==============
 Run                               CPU-minutes  Wall (min)   Exit
 ================================= ============ ============ ==============
+e97c027, six cores                94.1         16.9         0, SIGNOFF PASS
+e97c027, two cores                96.1         49.2         0, SIGNOFF PASS
 aecefbd, six cores                96.3         17.4         0, SIGNOFF PASS
 aecefbd, two cores                96.4         49.5         0, SIGNOFF PASS
-055311e, six cores                112.3        20.8         0, SIGNOFF OPEN
-055311e, two cores                114.5        59.1         0, SIGNOFF OPEN
 ================================= ============ ============ ==============
 
-Both runs of aecefbd meet the budget, and both configurations read SIGNOFF
-PASS. Fresh clones of a020928 and 517a0d5, which differ only in documents,
-took 216.9 and 239.4 CPU-minutes, so a figure moves by about 10 % from run to
-run on this machine.
+Both runs of e97c027 meet the budget, both configurations read SIGNOFF PASS,
+and the two runs gave the same figures. Fresh clones of a020928 and 517a0d5,
+which differ only in documents, took 216.9 and 239.4 CPU-minutes, so a figure
+moves by about 10 % from run to run on this machine.
 
 The following table gives the CPU time by bench of the six-core run of
-aecefbd beside that of 055311e, from the time stamps of each run's command
+e97c027 beside that of aecefbd, from the time stamps of each run's command
 and log files in ``build/signoff`` (``make runtime``, which writes every
 bench, corner and seed into doc/runtime.md). A run is one ngspice process on
 one thread, so its wall time is its CPU time. The model benches run a few
@@ -576,36 +595,33 @@ processes at once, so their figures are wall time and a little under their
 CPU time.
 
 =============================================== ====== ========== ========== ===========
-Bench and corners                               Runs   055311e    aecefbd    Per run
+Bench and corners                               Runs   aecefbd    e97c027    Per run
 =============================================== ====== ========== ========== ===========
-chain, tt: three test points and ten seeds      13     35.6       25.6       2.0
-chain, ss_cold and ff_hot, three test points    6      17.9       13.1       2.2
-chain, ff_hot at 1.62 V, x = +0.5               1      -          1.7        1.7
-chain_early, tt                                 1      2.5        2.0        2.0
-model, tt: chain and five block benches         3      9.8        8.4        2.8
-model_sweep, three corners: five block benches  3      4.9        4.7        1.6
-comparator offset spread, tt: 30 seeds          30     9.3        11.2       0.37
-detector offset spread, tt: 30 seeds            30     10.6       6.8        0.23
-detector, three corners                         3      2.7        2.1        0.70
-detector, planted fault at three corners        3      2.8        1.8        0.59
-refhold, 30 seeds and three corners             33     8.9        9.7        0.29
-flow (several threads)                          1      5.4        5.9        5.9
-powerdown, ff_hot                               1      1.4        1.0        1.0
-Every other bench, extraction, DRC and LVS      37     3.8        3.3        -
-Total of the runs                               165    115.6      97.3       -
+chain, tt: three test points and ten seeds      13     25.6       28.0       2.2
+chain, ss_cold and ff_hot, three test points    6      13.1       10.1       1.7
+chain, ff_hot at 1.62 V, x = +0.5               1      1.7        1.9        1.9
+chain_early, tt                                 1      2.0        2.1        2.1
+model, tt: chain and five block benches         3      8.4        7.1        2.4
+model_sweep, three corners: five block benches  3      4.7        5.2        1.7
+comparator offset spread, tt: 30 seeds          30     11.2       11.4       0.38
+detector offset spread, tt: 30 seeds            30     6.8        5.5        0.18
+detector, three corners                         3      2.1        2.0        0.67
+detector, planted fault at three corners        3      1.8        1.6        0.53
+refhold, 30 seeds and three corners             33     9.7        9.8        0.30
+flow (several threads)                          1      5.9        4.9        4.9
+powerdown, ff_hot                               1      1.0        0.7        0.7
+Every other bench, extraction, DRC and LVS      37     3.3        4.7        -
+Total of the runs                               165    97.3       95.0       -
 =============================================== ====== ========== ========== ===========
 
-The detector's change makes the difference (design notes, 3.19 and 3.20).
-CHOP at CLK/4 halves the chopper events, which took about half of a chain
-run's Newton iterations, so a chain run at tt took 2.0 minutes here against
-2.7 in the run of 055311e; alone, one chain run at tt, x = +0.5 takes 52 to
-72 s of one thread against 103 s for the earlier detector on the same machine
-(design notes, 10.13), within the 1.5 minutes aimed at. The detector's offset
-benches end at the controller's hold, so its spread bench takes 0.23 minutes
-a seed. The comparator's spread and the hold's seeds took 20 % and 9 % longer
-than in the earlier run; their circuits and frame times did not change, and
-the cause was not looked into. The chain at ff, 1.62 V, 85 C (row
-transfer_error_low_supply) is new and costs one chain run.
+The clamp's series resistor and the stack's one PMOS unit fewer leave every
+bench's cost where it was, within the spread of a run. The rectifier loop bench now
+reads five input levels in place of one and takes 1.9 minutes over its three
+corners against 0.5 (1.4 at ss_cold), which is most of the growth of the last
+group. One chain run at tt, x = +0.5, alone on an idle core, takes 52 to 72 s
+of one thread (design notes, 10.13), within the 1.5 minutes aimed at. The
+detector's offset benches end at the controller's hold, so its spread bench
+takes under 0.25 minutes a seed.
 
 Every block still to be drawn adds its extraction to every run that holds it.
 Folded, the C/V's extraction simulates 20 MOSFETs for its schematic's 19, and
@@ -621,7 +637,7 @@ extraction is timed before the array is drawn.
 =========== ========== ================================================== ============
 Block       MOSFETs    Benches that hold it                               Allowance
 =========== ========== ================================================== ============
-detector    314        chain, detector, detector_spread                   +8.7 CPU-min
+detector    313        chain, detector, detector_spread                   +8.7 CPU-min
 refhold     68         chain, refhold                                     +2.7 CPU-min
 sar_dac     61         chain, comparator_spread                           +2.0 CPU-min
 comparator  47         chain, comparator_spread, comparator               +1.7 CPU-min
@@ -629,14 +645,14 @@ bias        14         chain and every block bench                        +1.1 C
 =========== ========== ================================================== ============
 
 The allowances sum to about 16 CPU-minutes, against 308 at the unfolded growth
-of the C/V (3.37 times). With the 96.3 CPU-minutes of the six-core run of
-aecefbd the budget then leaves about 38 CPU-minutes for the array's wiring.
+of the C/V (3.37 times). With the 94.1 CPU-minutes of the six-core run of
+e97c027 the budget then leaves about 40 CPU-minutes for the array's wiring.
 
 12 Open items
 -------------
 
-One item stands in ``signoff/pending``, the crossings of the ranges, which no
-sign-off row covers. ``make crossings`` runs four of them: ss_cold, ff at
+Two items stand in ``signoff/pending``. The first is the crossings of the
+ranges, which no sign-off row covers. ``make crossings`` runs four of them: ss_cold, ff at
 1.62 V and 85 C with passives low, ss at 1.62 V and -40 C with passives low,
 and ff at 1.98 V and 85 C with passives high (doc/crossings.md, run on
 6c1dcf2, every block on its schematic but the C/V, which is extracted). ss at
@@ -658,12 +674,20 @@ and ff at 1.98 V and 85 C with passives high (doc/crossings.md, run on
 - The chain reads -1 to +4 LSB over the four crossings, within the
   specification's 8 LSB; the +4 LSB at ff, 1.62 V, 85 C, x = +0.5 is past
   the plan's aim of 3 LSB, and the sign-off row transfer_error_low_supply
-  runs that point in CI (+5 LSB in the run of aecefbd). At ss, 1.62 V, 85 C
+  runs that point in CI (+4 LSB in the run of e97c027). At ss, 1.62 V, 85 C
   with passives high one chain run reads +7 LSB at x = +0.5 (design notes,
   3.21).
 
 Read from 0.1 to 0.45 V off VCM, the rectifier loops' phase margin is at
 least 48.7 degrees at the four crossings (the summing loop at ss, 1.62 V,
 -40 C with passives low) and both half-wave loops keep at least 49.1
-degrees there. The array's leak into VDET is at most 0.033 nA. The CI budget
-of 150 CPU-minutes and 100 minutes on two cores is met (section 11).
+degrees there. The array's leak into VDET is at most 0.033 nA.
+
+The second is the record of ``make spread-check`` on e97c027 (doc/spreads.md),
+which does not accept the detector's cheap spread bench: with both benches
+side by side on six cores it took 0.36 of the full bench's time a seed
+against a third, while every offset agreed within 0.4 uV. Alone on one core
+the ratio is 0.25 (design notes, 10.14).
+
+The CI budget of 150 CPU-minutes and 100 minutes on two cores is met
+(section 11).

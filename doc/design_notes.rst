@@ -257,21 +257,26 @@ that each note names.
     and ff_hot over every level and 49.1 degrees at the crossings, and the
     step then settles within 1 us at tt, ss_cold, ff_hot and ff, 1.62 V, -40
     C. It lifts PH by up to 0.1 V at the clamp's peak, to 0.09 V from VDDA at
-    ss_cold. It also lifts Q with PH, so the off rectifier leaks less while
-    the clamp conducts: the offset moved from -0.22 to -0.27 mV at tt and the
-    code error at x = 0 to -0.68 LSB, past 0.6. A C3 of 2 um in place of 3 um
-    brought tt back but cost 8 degrees at ff_hot and took the code error at
-    ss_cold to +0.61 LSB. The stack has eleven PMOS units in place of twelve,
-    which raises the crossover current by about 5 %: the offset reads -0.20,
-    +0.20 and +0.19 mV at tt, ss_cold and ff_hot, the code error at most 0.57
-    LSB, and the sigma over 30 seeds at tt 0.429 mV (``detector``,
-    ``detector_spread``, schematic). At the crossings the offset reads +2.23
-    mV at ff, 1.62 V, 85 C and +0.81 mV at ss, 1.62 V, -40 C with passives
-    low, and -0.51 mV against -0.42 mV at ff, 1.98 V, 85 C with passives high,
-    where the lost leak moved it the other way. The chain at ss, 1.62 V, 85 C
-    with passives high, x = +0.5, where the detector's crossover is largest,
-    reads code 263, +7 LSB (ratio 263.43), against +8 LSB before (``signoff
-    sim`` of the chain with that corner defined as in
+    ss_cold, and the output device nears triode there: the half-wave op-amp's
+    gain at 1 MHz with the input 0.4 V below VCM falls from 13.3 to 8.9 at
+    ss_cold, and from 20.3 to 7.2 at 0.45 V at ss, 1.62 V, -40 C with passives
+    low, where PH comes within 0.05 V of VDDA. With the resistor alone the
+    detector's offset there fell, from +0.18 to +0.13 mV at ss_cold and from
+    +0.83 to +0.74 mV at the crossing. It also lifts Q with PH, so the off
+    rectifier leaks less while the clamp conducts: the offset moved from -0.22
+    to -0.27 mV at tt and the code error at x = 0 to -0.68 LSB, past 0.6. A C3
+    of 2 um in place of 3 um brought tt back but cost 8 degrees at ff_hot and
+    took the code error at ss_cold to +0.61 LSB. The stack has eleven PMOS
+    units in place of twelve, which raises the crossover current by about 5 %:
+    the offset reads -0.20, +0.20 and +0.19 mV at tt, ss_cold and ff_hot, the
+    code error at most 0.57 LSB, and the sigma over 30 seeds at tt 0.429 mV
+    (``detector``, ``detector_spread``, schematic). At the crossings the
+    offset reads +2.23 mV at ff, 1.62 V, 85 C and +0.81 mV at ss, 1.62 V, -40
+    C with passives low, and -0.51 mV against -0.42 mV at ff, 1.98 V, 85 C
+    with passives high, where the lost leak moved it the other way. The chain
+    at ss, 1.62 V, 85 C with passives high, x = +0.5, where the detector's
+    crossover is largest, reads code 263, +7 LSB (ratio 263.43), against +8
+    LSB before (``signoff sim`` of the chain with that corner defined as in
     crossings/crossings.toml, extracted C/V), and the detector bench reads
     +2.63 mV there against +2.70 mV before.
 
@@ -709,3 +714,17 @@ that each note names.
     thread, within the 1.5 minutes aimed at. The figure moves by a third
     from run to run here, so the CI record of section 11 of the datasheet
     is the one to compare.
+
+10.14 Detector spread bench past its cost bound in make spread-check
+    ``make spread-check`` on e97c027, with the clamp's series resistor, read
+    the detector's cheap spread bench at 0.36 of its full bench's time a seed
+    against the bound of a third (0.30 on 651be56), so doc/spreads.md does
+    not accept it, while every offset agreed within 0.4 uV and the sigma
+    within 0.03 %. The minutes come from the time stamps of runs that share
+    six cores side by side. Alone on one idle core, at tt on the nominal
+    instance (``signoff sim`` of each bench, /usr/bin/time), the cheap bench
+    took 10.1 s of CPU against 40.6 s for the full bench, 0.25, and on
+    67514a1, before the change, 16.4 s against 47.0 s, 0.35. In the sign-off
+    run of e97c027 the 30 seeds took 0.18 minutes each against 0.23 for
+    aecefbd. The record stands as run, and the item is listed in
+    signoff/pending.

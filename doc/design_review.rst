@@ -131,7 +131,9 @@ transistor cut. Figures are from the schematic and name their bench and corner.
        thread alone, within the 1.5 min aimed at, and fresh clones of
        aecefbd took 96.4 CPU-minutes and 49.5 min under
        ``taskset -c 0,1`` and 96.3 CPU-minutes and 17.4 min on the six
-       other cores, side by side.
+       other cores, side by side. Fresh clones of e97c027 took 96.1
+       CPU-minutes and 49.2 min and 94.1 CPU-minutes and 16.9 min in the
+       same set-up.
 
 2 Second review
 ---------------
@@ -455,11 +457,11 @@ are below.
        x = +0.5 as an own CI row at 8 LSB.
      - make crossings, own row
      - Done. ``make crossings`` runs the chain with the folded C/V at the
-       three test points of each crossing, and reads -1 to +5 LSB there
-       (doc/crossings.md); the aim of 3 LSB is missed at ff, 1.62 V, 85 C
-       with +5 LSB at x = +0.5. The row transfer_error_low_supply runs that
-       point in CI (+5 LSB in ``signoff sim`` on c1dea17 and in the
-       sign-off run of aecefbd).
+       three test points of four crossings, and reads -1 to +4 LSB there
+       (doc/crossings.md, run on 6c1dcf2); the aim of 3 LSB is missed at ff,
+       1.62 V, 85 C with +4 LSB at x = +0.5. The row
+       transfer_error_low_supply runs that point in CI (+4 LSB in the
+       sign-off run of e97c027).
    * - V2
      - At that crossing the whole error is in VDET, and the detector's
        transfer is not a line there, so its two-level offset does not
@@ -471,7 +473,7 @@ are below.
      - Rows detector_error_high, _mid and _low hold the code error at
        0.6 LSB, met at tt, ss_cold and ff_hot. The mechanisms are in design
        notes 3.18: the lossy integrator removed the compression of the top
-       levels, and the crossover leak still gives up to +5.3 LSB at
+       levels, and the crossover leak still gives up to +4.6 LSB at
        x = +0.5 at that crossing, listed in signoff/pending.
    * - V3
      - The half-wave loop has 35.5 degrees of phase margin at ss, 1.62 V,
@@ -480,9 +482,11 @@ are below.
      - Rectifier phase margin of at least 45 degrees at every corner and
        crossing.
      - detector_loop in make crossings
-     - Fixed. The half-wave op-amp's Miller capacitor grew to 0.51 pF:
-       both rectifier loops read at least 49.9 degrees at every corner and
-       crossing (``detector_loop``, doc/crossings.md, design notes 3.19).
+     - Fixed. The half-wave op-amp's Miller capacitor grew to 0.51 pF
+       (design notes 3.19) and the clamp has a series resistor (design notes
+       3.21). Read from 0.1 to 0.45 V off VCM, the loops keep at least 50.1
+       degrees at the three corners and 48.7 at the four crossings of
+       ``make crossings`` (``detector_loop``, doc/crossings.md).
    * - V4
      - .ci/run needs 232 CPU-minutes, 85 % of it in 23 chain runs, so a
        2-core machine may not land it in 120 minutes.
@@ -550,8 +554,8 @@ findings and their status are below.
      - drawing order of the plan
      - Planned. No further block is drawn yet. The detector's rows do not
        yet meet 50 degrees and ±0.2 mV at the crossings (the summing loop
-       reads 49.9 degrees at ss, 1.62 V, -40 C with passives low, and the
-       offset +2.57 mV at ff, 1.62 V, 85 C), so it stays last.
+       reads 48.7 degrees at ss, 1.62 V, -40 C with passives low, and the
+       offset +2.23 mV at ff, 1.62 V, 85 C), so it stays last.
    * - B4
      - Code noise from the code's repeatability cannot see a sigma below
        about 0.3 LSB, and noise sources between blocks would be ideal
@@ -590,9 +594,9 @@ where no row looks. Its findings and their status are below.
      - chain settle figure, make crossings
      - Fixed by the summing stage's pole and the faster ladder (design
        notes, 3.19). The row settling reads at most 0.031 LSB at tt,
-       ss_cold and ff_hot at x = ±0.5 (``signoff sim`` of the chain on
-       c1dea17), with the wake-up at 317.25 us. At the crossings it reaches
-       0.066 LSB at ss, 1.62 V, -40 C with passives low, where VDET still
+       ss_cold and ff_hot at x = ±0.5 (sign-off run of e97c027), with the
+       wake-up at 317.25 us. At the crossings it reaches 0.065 LSB at ss,
+       1.62 V, -40 C with passives low, where VDET still
        creeps with the C/V's RfCf in the total phase (doc/crossings.md,
        listed in signoff/pending).
    * - W2
@@ -611,15 +615,19 @@ where no row looks. Its findings and their status are below.
        2026-12-24). .ci/run took 114.5 CPU-minutes and 59.1 min on two
        cores, and after the detector's change 96.4 CPU-minutes and
        49.5 min for aecefbd (R11). With CHOP at CLK/4 the detector's
-       cheap bench takes 0.30 of its full bench's time a seed and the
-       comparator's 0.26 (doc/spreads.md, make spread-check on 651be56).
+       cheap bench took 0.30 of its full bench's time a seed and the
+       comparator's 0.26 (make spread-check on 651be56). With the clamp's
+       series resistor make spread-check on e97c027 reads 0.36 and 0.31,
+       past a third for the detector with both benches side by side, and
+       0.25 for the detector alone on one core (doc/spreads.md, design
+       notes 10.14, listed in signoff/pending).
    * - W3
      - At ff, 1.62 V, 85 C with passives low the chain still reads +6 and
        +8 LSB at x = -0.5 and +0.5.
      - serious
      - As V1 to V3.
      - make crossings, own row
-     - As V1 to V3: the chain at the crossings reads at most +5 LSB, and
+     - As V1 to V3: the chain at the crossings reads at most +4 LSB, and
        the detector's offset stays open there.
    * - W4
      - A drawn block multiplies the chain's device load: the extracted C/V
@@ -738,7 +746,8 @@ and the filter's arithmetic. Its findings and their status are below.
      - detector_loop, make crossings
      - Fixed. 400 kOhm in series with the 2.5 pF holds the factor near
        0.35 and the Miller capacitor is 0.8 pF: the summing loop reads
-       49.9 degrees at that crossing and 59.2 at tt (design notes, 3.19).
+       48.7 degrees at that crossing and 59.3 at tt over 0.1 to 0.45 V
+       off VCM (design notes, 3.19 and 3.21).
    * - G2
      - With the clamp's n-well on its own source the crossover current no
        longer follows the supply (17.8 to 18.6 nA from 1.62 to 1.98 V) but

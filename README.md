@@ -24,7 +24,7 @@ the shared C/V converter and detector cancel in the code. The macro runs from
 ## Results
 
 The figures below come from the sign-off run of 2026-12-25 (`make signoff`,
-run by `.ci/run` on a fresh clone of commit aecefbd on six cores), with every
+run by `.ci/run` on a fresh clone of commit e97c027 on six cores), with every
 analog block as transistors, the C/V converter simulated from its extracted
 layout folded to its schematic's devices and the other blocks from their
 schematics, and the controller's RTL in Icarus through d_cosim.
@@ -37,30 +37,31 @@ them).
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Transfer error at tt | ±3 LSB | -1 LSB | tt, x = 0 and +0.5 | chain, schematic with extracted C/V |
-| Transfer error, every corner | ±8 LSB | +1 and -1 LSB | ss_cold every x; tt x = 0 and +0.5, ff_hot x = -0.5 and 0 | chain, schematic with extracted C/V |
+| Transfer error, every corner | ±8 LSB | +1 and -1 LSB | ss_cold every x; tt x = 0 and +0.5, ff_hot every x | chain, schematic with extracted C/V |
 | Transfer error, PD released early in its window | ±3 LSB | -1 LSB | tt, x = +0.5 | chain_early |
-| Transfer error at ff, 1.62 V, 85 C, passives low | ±8 LSB | +5 LSB | x = +0.5 | chain, schematic with extracted C/V |
+| Transfer error at ff, 1.62 V, 85 C, passives low | ±8 LSB | +4 LSB | x = +0.5 | chain, schematic with extracted C/V |
 | Change of VDET over each phase's last probe period | 0.05 LSB | 0.031 LSB | ff_hot, x = +0.5 | chain |
 | Wake-up to the first code within the limit | 500 us | 317.3 us | every corner | chain |
-| Active supply current at tt | 120 uA | 75.3 uA | tt | chain |
+| Active supply current at tt | 120 uA | 75.4 uA | tt | chain |
 | Power-down current, VDDA and VCM | 100 nA | 21.8 nA | ff_hot | powerdown, schematic |
 | C/V loop phase margin, both phases | 55 deg | 62.3 deg | ff_hot | cv_loop, extracted |
 | C/V op-amp gain-bandwidth at tt | 9 MHz | 9.64 MHz | tt | cv_loop, extracted |
-| Rectifier loop phase margins | 45 deg | 52.3 deg | ff_hot | detector_loop, schematic |
-| Detector offset at VDET | ±0.3 mV | +0.287 mV | ff_hot | detector, schematic |
-| Detector's code error at the three test points | ±0.6 LSB | -0.59 LSB | tt, x = 0 | detector, schematic |
+| Rectifier loop phase margins, 0.1 to 0.45 V from VCM | 45 deg | 50.1 deg | ff_hot, clamp loop at 0.45 V | detector_loop, schematic |
+| Half-wave stage's clamp and rectifier loops, 0.1 to 0.45 V | 45 deg | 50.1 deg | ff_hot, clamp loop at 0.45 V | detector_loop, schematic |
+| Detector offset at VDET | ±0.3 mV | -0.199 mV | tt | detector, schematic |
+| Detector's code error at the three test points | ±0.6 LSB | -0.57 LSB | tt, x = 0 | detector, schematic |
 | Array's leak into VDET | 0.1 nA | 0.033 nA | ff, 1.62 V, 85 C | array_leak, schematic |
 | Reference buffer phase margin, track and hold | 55 deg | 72.9 deg | ss_cold | buffer_loop, schematic |
 | Bias start-up | 20 us | 10.8 us | ss_cold | bias_start, schematic |
 | Model against transistors at tt | ±2 LSB | +1 LSB | tt, x = 0 and +0.5 | model (block benches, model, chain) |
-| Model nonlinearity over 33 points (stretch) | 1 LSB | 0.12 LSB | ff_hot | model_sweep, model with extracted C/V parameters |
+| Model nonlinearity over 33 points (stretch) | 1 LSB | 0.11 LSB | tt | model_sweep, model with extracted C/V parameters |
 | Controller testbench failures | 0 | 0 | RTL and netlist | logic, Icarus |
 | Controller outputs unknown after RST_N | 0 | 0 | RTL and netlist | logic, Icarus |
-| Controller setup slack at 20 MHz, 5 % derate | 0 ns | 12.66 ns | slow | flow, routed |
-| Controller hold slack, 5 % derate | 0 ns | 0.121 ns | fast | flow, routed |
+| Controller setup slack at 20 MHz, 5 % derate | 0 ns | 12.65 ns | slow | flow, routed |
+| Controller hold slack, 5 % derate | 0 ns | 0.118 ns | fast | flow, routed |
 | Routing, antenna and DRC violations | 0 | 0 | controller | flow, routed |
-| Mismatch sigma at x = +0.5 (stretch) | 2 LSB | 0.82 LSB | tt, 10 samples | chain |
-| Mismatch sigma at x = -0.5 (stretch, make records on aecefbd) | 2 LSB | 0.32 LSB | tt, 10 samples | chain |
+| Mismatch sigma at x = +0.5 (stretch) | 2 LSB | 0.94 LSB | tt, 10 samples | chain |
+| Mismatch sigma at x = -0.5 (stretch, make records on e97c027) | 2 LSB | 0.52 LSB | tt, 10 samples | chain |
 
 Every row of the sign-off is met, and its last line is `SIGNOFF PASS orodic`.
 What stays open is the detector at the crossings of the ranges, which no
@@ -73,21 +74,24 @@ and ff at 1.98 V and 85 C with passives high; doc/crossings.md, run on
 +4 LSB there against the plan's aim of 3, within the specification's 8. ss
 at 1.62 V and 85 C is not among them; there, with passives high, one chain
 run reads +7 LSB at x = +0.5 (design notes, 3.21). The item stands in
-`signoff/pending` with its figures and its three recorded attempts.
+`signoff/pending` with its figures and its three recorded attempts, beside
+the record of `make spread-check` on e97c027, which does not accept the
+detector's cheap spread bench on its run time (0.36 of the full bench's
+time a seed against a third, side by side on six cores; design notes,
+10.14).
 
-The whole of `.ci/run` ran on two fresh clones of commit aecefbd with an
+The whole of `.ci/run` ran on two fresh clones of commit e97c027 with an
 empty HOME, side by side on 2026-12-25 (`/usr/bin/time -v`, user plus system
 time), against a budget of 150 CPU-minutes and 100 minutes on two cores:
 
 | Cores | CPU-minutes | Wall time (min) | Exit |
 |---|---|---|---|
-| 2 (`taskset -c 0,1`, `nproc` 2) | 96.4 | 49.5 | 0, cv SIGNOFF PASS, orodic SIGNOFF PASS |
-| 6 (`taskset -c 2-7`) | 96.3 | 17.4 | 0, cv SIGNOFF PASS, orodic SIGNOFF PASS |
+| 2 (`taskset -c 0,1`, `nproc` 2) | 96.1 | 49.2 | 0, cv SIGNOFF PASS, orodic SIGNOFF PASS |
+| 6 (`taskset -c 2-7`) | 94.1 | 16.9 | 0, cv SIGNOFF PASS, orodic SIGNOFF PASS |
 
-The run of 055311e took 114.5 and 112.3 CPU-minutes (59.1 and 20.8 min) on the same two set-ups.
-The detector's CHOP at CLK/4 halves the chain's chopper events, and one chain
-run at tt took 2.0 minutes of one thread in the six-core run against 2.7
-before. Section 11 of the datasheet gives the budget by bench and
+The run of aecefbd took 96.4 and 96.3 CPU-minutes (49.5 and 17.4 min) on the
+same two set-ups. One chain run at tt took 2.2 minutes of one thread in the
+six-core run. Section 11 of the datasheet gives the budget by bench and
 doc/runtime.md every bench and corner.
 
 ## Use

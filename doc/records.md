@@ -6,7 +6,7 @@ real-number model (model/orodic_model.sv) with the controller's RTL in Icarus,
 and the block parameters of the typical corner simulated in the same run, on
 the schematic with the extracted C/V converter. Those of section 3 come from
 the transistor chain. The offsets' sigmas and the sign-off figures quoted
-below come from the sign-off run of .ci/run on a fresh clone of commit aecefbd (2026-12-25, six cores).
+below come from the sign-off run of .ci/run on a fresh clone of commit e97c027 (2026-12-25, six cores).
 
 ## 1 Power-down release
 
@@ -47,7 +47,7 @@ alike.
 
 | Block | Offset sigma (mV) |
 |---|---|
-| Detector, at VDET | 0.4310 |
+| Detector, at VDET | 0.4290 |
 | Hold and buffer, at VREF | 0.0045 |
 | Comparator, input-referred | 0.0881 |
 
@@ -55,12 +55,12 @@ The transfer error of the first code over the draws is as follows.
 
 | x | Sigma (LSB) | Mean (LSB) | Least (LSB) | Greatest (LSB) |
 |---|---|---|---|---|
-| +0.5 | 0.982 | -0.406 | -3 | +3 |
-| -0.5 | 0.437 | -0.041 | -1 | +1 |
+| +0.5 | 0.967 | -0.371 | -3 | +3 |
+| -0.5 | 0.430 | -0.028 | -1 | +1 |
 
 Beside them, the transistor chain over ten fixed mismatch seeds at tt had
-a sigma of 0.82 LSB at x = +0.5 in the sign-off run (row mismatch_spread,
-schematic with the extracted C/V) and 0.32 LSB at x = -0.5 in
+a sigma of 0.94 LSB at x = +0.5 in the sign-off run (row mismatch_spread,
+schematic with the extracted C/V) and 0.52 LSB at x = -0.5 in
 this run (section 3).
 The chain draws every device's mismatch; the model draws only the three
 offsets.
@@ -77,16 +77,16 @@ The run without mismatch is the sign-off's (row transfer_error_typ).
 | no mismatch (sign-off) | +0 |
 | seed 1 | +0 |
 | seed 2 | +0 |
-| seed 3 | +0 |
-| seed 4 | +0 |
+| seed 3 | +1 |
+| seed 4 | +1 |
 | seed 5 | +0 |
-| seed 6 | +1 |
+| seed 6 | +0 |
 | seed 7 | +0 |
-| seed 8 | +0 |
-| seed 9 | +0 |
+| seed 8 | +1 |
+| seed 9 | +1 |
 | seed 10 | +0 |
 
-Sigma over the seeds: 0.32 LSB.
+Sigma over the seeds: 0.52 LSB.
 
 The model run's last line was `Not a sign-off. Schematic of bias, detector, refhold, sar_dac, comparator; runs in build/records/model/spec`; the chain
 run's was `Not a sign-off. Schematic of bias, detector, refhold, sar_dac, comparator and 3 more; runs in build/records/chain/spec`.

@@ -94,6 +94,7 @@ xpdp  VDET PARKB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 
 * Wire loads
 cwnh   NH   VSS 5f
+cwnc   NC   VSS 5f
 cwns   NS   VSS 5f
 cwhw   HW   VSS 10f
 cwsum  SUM  VSS 10f

@@ -17,13 +17,13 @@ a schematic run.
 | Bias output current after PD release and after a supply ramp, lower of the two | at least 1 | 1.5323 | uA | ss_cold | 1.5323 | 2.5404 | met on the schematic |
 | Bias output current after PD release and after a supply ramp, higher of the two | at most 3.5 | 2.5404 | uA | ff_hot_low_supply | 1.5323 | 2.5404 | met on the schematic |
 | C/V loop phase margin with sensor and parasitics, both phases | at least 55 | 61.643 | deg | ff_hot_low_supply | 61.643 | 70.942 | met on the schematic |
-| Rectifier op-amp loop phase margins, diode conducting | at least 45 | 48.698 | deg | ss_cold_passives_low | 48.698 | 63.773 | met on the schematic |
-| Clamp and rectifier loop phase margins, worst of 0.1 to 0.45 V from VCM | at least 45 | 49.081 | deg | ff_hot_low_supply | 49.081 | 63.773 | met on the schematic |
+| Rectifier op-amp loop phase margins, diode conducting | at least 45 | 48.198 | deg | ff_hot_low_supply | 48.198 | 63.048 | met on the schematic |
+| Clamp and rectifier loop phase margins, worst of 0.1 to 0.45 V from VCM | at least 45 | 48.198 | deg | ff_hot_low_supply | 48.198 | 63.048 | met on the schematic |
 | Reference buffer loop phase margin with the DAC load | at least 55 | 66.874 | deg | ss_cold_passives_low | 66.874 | 74.368 | met on the schematic |
-| Detector offset at VDET, intercept of the 0.1 V and 0.4 V levels | at least -0.3, at most 0.3 | 2.2341 | mV | ff_hot_low_supply | -0.5136 | 2.2341 | missed on the schematic |
-| Detector's code error at x = +0.5, from its 0.1 V and 0.4 V levels | at least -0.6, at most 0.6 | 4.5977 | LSB | ff_hot_low_supply | -1.0523 | 4.5977 | missed on the schematic |
-| Detector's code error at x = 0, from its 0.15 V and 0.3 V levels | at least -0.6, at most 0.6 | 2.5796 | LSB | ff_hot_low_supply | -1.4234 | 2.5796 | missed on the schematic |
-| Detector's code error at x = -0.5, from its 0.3 V and 0.4 V levels | at least -0.6, at most 0.6 | -0.79475 | LSB | ff_hot_passives_high | -0.79475 | 0.50731 | missed on the schematic |
+| Detector offset at VDET, intercept of the 0.1 V and 0.4 V levels | at least -0.3, at most 0.3 | 2.2356 | mV | ff_hot_low_supply | -0.50838 | 2.2356 | missed on the schematic |
+| Detector's code error at x = +0.5, from its 0.1 V and 0.4 V levels | at least -0.6, at most 0.6 | 4.6007 | LSB | ff_hot_low_supply | -1.0416 | 4.6007 | missed on the schematic |
+| Detector's code error at x = 0, from its 0.15 V and 0.3 V levels | at least -0.6, at most 0.6 | 2.5817 | LSB | ff_hot_low_supply | -1.4123 | 2.5817 | missed on the schematic |
+| Detector's code error at x = -0.5, from its 0.3 V and 0.4 V levels | at least -0.6, at most 0.6 | -0.78924 | LSB | ff_hot_passives_high | -0.78924 | 0.50863 | missed on the schematic |
 | Current drawn from VDET at 1.28 V by the array's off sample switches | at most 0.1 | 0.032517 | nA | ff_hot_low_supply | 0.01034 | 0.032517 | met on the schematic |
 | Hold step of VREF against the tracked VDET, worse of 0.95 and 1.28 V | at most 0.1 | 0.0413 | mV | ff_hot_low_supply | 0.0198 | 0.0413 | met on the schematic |
 | VREF droop over the 250 clocks from the hold to the last decision | at most 0.1 | 0.024622 | mV | ff_hot_low_supply | 7.8164e-05 | 0.024622 | met on the schematic |
@@ -31,9 +31,9 @@ a schematic run.
 | Comparator decision time at 0.1 LSB after an overdrive of the other sign | at most 100 | 2.11 | ns | ss_cold_passives_low | 1.02 | 2.11 | met on the schematic |
 | Wrong comparator decisions at 0.1 LSB, ten each way | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | Transfer error with the extracted C/V converter, each test point | at least -8, at most 8 | 4 | LSB | ff_hot_low_supply x=0.5 | -1 | 4 | met on the schematic |
-| Larger change of VDET over the last probe period before the hold and the top-plate release | at most 0.05 | 0.065364 | LSB | ss_cold_passives_low x=0.0 | 0.0016604 | 0.065364 | missed on the schematic |
+| Larger change of VDET over the last probe period before the hold and the top-plate release | at most 0.05 | 0.065305 | LSB | ss_cold_passives_low x=0.0 | 0.0010263 | 0.065305 | missed on the schematic |
 | First code after the PD release | no limit | 769 |  | ss_cold x=-0.5 | 256 | 769 | measured on the schematic (stretch) |
-| Code-equivalent ratio 1024*(VDET - VCM)/(VREF - VCM) | no limit | 768.88 | LSB | ss_cold x=-0.5 | 255.71 | 768.88 | measured on the schematic (stretch) |
+| Code-equivalent ratio 1024*(VDET - VCM)/(VREF - VCM) | no limit | 768.88 | LSB | ss_cold x=-0.5 | 255.7 | 768.88 | measured on the schematic (stretch) |
 
 ## Chain
 
@@ -46,18 +46,18 @@ release, in LSB.
 
 | Corner | x | Code | Error (LSB) | Ratio (LSB) | Settling (LSB) | Netlist |
 |---|---|---|---|---|---|---|
-| ss_cold | -0.5 | 769 | +1 | 768.878 | 0.0090 | cv extracted, other blocks schematic |
-| ss_cold | 0 | 513 | +1 | 512.748 | 0.0017 | cv extracted, other blocks schematic |
-| ss_cold | +0.5 | 257 | +1 | 256.717 | 0.0069 | cv extracted, other blocks schematic |
-| ff_hot_low_supply | -0.5 | 768 | +0 | 768.493 | 0.0303 | cv extracted, other blocks schematic |
-| ff_hot_low_supply | 0 | 513 | +1 | 513.451 | 0.0355 | cv extracted, other blocks schematic |
-| ff_hot_low_supply | +0.5 | 260 | +4 | 260.358 | 0.0363 | cv extracted, other blocks schematic |
-| ss_cold_passives_low | -0.5 | 768 | +0 | 768.369 | 0.0065 | cv extracted, other blocks schematic |
-| ss_cold_passives_low | 0 | 512 | +0 | 512.421 | 0.0654 | cv extracted, other blocks schematic |
-| ss_cold_passives_low | +0.5 | 256 | +0 | 256.629 | 0.0584 | cv extracted, other blocks schematic |
-| ff_hot_passives_high | -0.5 | 768 | +0 | 767.841 | 0.0092 | cv extracted, other blocks schematic |
-| ff_hot_passives_high | 0 | 511 | -1 | 511.375 | 0.0109 | cv extracted, other blocks schematic |
-| ff_hot_passives_high | +0.5 | 256 | +0 | 255.711 | 0.0105 | cv extracted, other blocks schematic |
+| ss_cold | -0.5 | 769 | +1 | 768.882 | 0.0090 | cv extracted, other blocks schematic |
+| ss_cold | 0 | 513 | +1 | 512.756 | 0.0010 | cv extracted, other blocks schematic |
+| ss_cold | +0.5 | 257 | +1 | 256.724 | 0.0069 | cv extracted, other blocks schematic |
+| ff_hot_low_supply | -0.5 | 768 | +0 | 768.507 | 0.0304 | cv extracted, other blocks schematic |
+| ff_hot_low_supply | 0 | 513 | +1 | 513.450 | 0.0355 | cv extracted, other blocks schematic |
+| ff_hot_low_supply | +0.5 | 260 | +4 | 260.360 | 0.0335 | cv extracted, other blocks schematic |
+| ss_cold_passives_low | -0.5 | 768 | +0 | 768.370 | 0.0065 | cv extracted, other blocks schematic |
+| ss_cold_passives_low | 0 | 512 | +0 | 512.425 | 0.0653 | cv extracted, other blocks schematic |
+| ss_cold_passives_low | +0.5 | 256 | +0 | 256.632 | 0.0584 | cv extracted, other blocks schematic |
+| ff_hot_passives_high | -0.5 | 768 | +0 | 767.847 | 0.0093 | cv extracted, other blocks schematic |
+| ff_hot_passives_high | 0 | 511 | -1 | 511.385 | 0.0112 | cv extracted, other blocks schematic |
+| ff_hot_passives_high | +0.5 | 256 | +0 | 255.699 | 0.0055 | cv extracted, other blocks schematic |
 
 ## Figures at each corner
 
@@ -79,34 +79,34 @@ release, in LSB.
 | cv_phase_margin | ff_hot_low_supply | 61.6429 | deg | cv extracted, other blocks schematic |
 | cv_phase_margin | ss_cold_passives_low | 65.012 | deg | cv extracted, other blocks schematic |
 | cv_phase_margin | ff_hot_passives_high | 67.6297 | deg | cv extracted, other blocks schematic |
-| detector_phase_margin | ss_cold | 63.7734 | deg | schematic |
-| detector_phase_margin | ff_hot_low_supply | 49.0809 | deg | schematic |
-| detector_phase_margin | ss_cold_passives_low | 48.6976 | deg | schematic |
-| detector_phase_margin | ff_hot_passives_high | 63.6916 | deg | schematic |
-| detector_half_wave_phase_margin | ss_cold | 63.7734 | deg | schematic |
-| detector_half_wave_phase_margin | ff_hot_low_supply | 49.0809 | deg | schematic |
-| detector_half_wave_phase_margin | ss_cold_passives_low | 51.6771 | deg | schematic |
-| detector_half_wave_phase_margin | ff_hot_passives_high | 63.6916 | deg | schematic |
+| detector_phase_margin | ss_cold | 62.9634 | deg | schematic |
+| detector_phase_margin | ff_hot_low_supply | 48.198 | deg | schematic |
+| detector_phase_margin | ss_cold_passives_low | 48.7054 | deg | schematic |
+| detector_phase_margin | ff_hot_passives_high | 63.0478 | deg | schematic |
+| detector_half_wave_phase_margin | ss_cold | 62.9634 | deg | schematic |
+| detector_half_wave_phase_margin | ff_hot_low_supply | 48.198 | deg | schematic |
+| detector_half_wave_phase_margin | ss_cold_passives_low | 50.6294 | deg | schematic |
+| detector_half_wave_phase_margin | ff_hot_passives_high | 63.0478 | deg | schematic |
 | buffer_phase_margin | ss_cold | 72.8551 | deg | schematic |
 | buffer_phase_margin | ff_hot_low_supply | 74.2342 | deg | schematic |
 | buffer_phase_margin | ss_cold_passives_low | 66.8737 | deg | schematic |
 | buffer_phase_margin | ff_hot_passives_high | 74.3684 | deg | schematic |
-| detector_offset | ss_cold | 0.195447 | mV | schematic |
-| detector_offset | ff_hot_low_supply | 2.23406 | mV | schematic |
-| detector_offset | ss_cold_passives_low | 0.811297 | mV | schematic |
-| detector_offset | ff_hot_passives_high | -0.513603 | mV | schematic |
-| detector_error_high | ss_cold | 0.398223 | LSB | schematic |
-| detector_error_high | ff_hot_low_supply | 4.59773 | LSB | schematic |
-| detector_error_high | ss_cold_passives_low | 1.65903 | LSB | schematic |
-| detector_error_high | ff_hot_passives_high | -1.05234 | LSB | schematic |
-| detector_error_mid | ss_cold | 0.155649 | LSB | schematic |
-| detector_error_mid | ff_hot_low_supply | 2.57965 | LSB | schematic |
-| detector_error_mid | ss_cold_passives_low | 1.24067 | LSB | schematic |
-| detector_error_mid | ff_hot_passives_high | -1.42344 | LSB | schematic |
-| detector_error_low | ss_cold | 0.0779684 | LSB | schematic |
-| detector_error_low | ff_hot_low_supply | 0.274642 | LSB | schematic |
-| detector_error_low | ss_cold_passives_low | 0.507309 | LSB | schematic |
-| detector_error_low | ff_hot_passives_high | -0.794749 | LSB | schematic |
+| detector_offset | ss_cold | 0.199327 | mV | schematic |
+| detector_offset | ff_hot_low_supply | 2.23559 | mV | schematic |
+| detector_offset | ss_cold_passives_low | 0.813347 | mV | schematic |
+| detector_offset | ff_hot_passives_high | -0.508377 | mV | schematic |
+| detector_error_high | ss_cold | 0.406113 | LSB | schematic |
+| detector_error_high | ff_hot_low_supply | 4.60075 | LSB | schematic |
+| detector_error_high | ss_cold_passives_low | 1.66319 | LSB | schematic |
+| detector_error_high | ff_hot_passives_high | -1.04158 | LSB | schematic |
+| detector_error_mid | ss_cold | 0.163339 | LSB | schematic |
+| detector_error_mid | ff_hot_low_supply | 2.58167 | LSB | schematic |
+| detector_error_mid | ss_cold_passives_low | 1.24482 | LSB | schematic |
+| detector_error_mid | ff_hot_passives_high | -1.41232 | LSB | schematic |
+| detector_error_low | ss_cold | 0.0816328 | LSB | schematic |
+| detector_error_low | ff_hot_low_supply | 0.276864 | LSB | schematic |
+| detector_error_low | ss_cold_passives_low | 0.508627 | LSB | schematic |
+| detector_error_low | ff_hot_passives_high | -0.789244 | LSB | schematic |
 | array_leak | ss_cold | 0.0103399 | nA | schematic |
 | array_leak | ff_hot_low_supply | 0.0325167 | nA | schematic |
 | array_leak | ss_cold_passives_low | 0.0103399 | nA | schematic |
@@ -143,18 +143,18 @@ release, in LSB.
 | transfer_error | ff_hot_passives_high x=-0.5 | 0.0 | LSB | cv extracted, other blocks schematic |
 | transfer_error | ff_hot_passives_high x=0.0 | -1.0 | LSB | cv extracted, other blocks schematic |
 | transfer_error | ff_hot_passives_high x=0.5 | 0.0 | LSB | cv extracted, other blocks schematic |
-| settling | ss_cold x=-0.5 | 0.008982 | LSB | cv extracted, other blocks schematic |
-| settling | ss_cold x=0.0 | 0.00166043 | LSB | cv extracted, other blocks schematic |
-| settling | ss_cold x=0.5 | 0.0069489 | LSB | cv extracted, other blocks schematic |
-| settling | ff_hot_low_supply x=-0.5 | 0.0302641 | LSB | cv extracted, other blocks schematic |
-| settling | ff_hot_low_supply x=0.0 | 0.0354774 | LSB | cv extracted, other blocks schematic |
-| settling | ff_hot_low_supply x=0.5 | 0.0362514 | LSB | cv extracted, other blocks schematic |
-| settling | ss_cold_passives_low x=-0.5 | 0.00651953 | LSB | cv extracted, other blocks schematic |
-| settling | ss_cold_passives_low x=0.0 | 0.0653635 | LSB | cv extracted, other blocks schematic |
-| settling | ss_cold_passives_low x=0.5 | 0.0584382 | LSB | cv extracted, other blocks schematic |
-| settling | ff_hot_passives_high x=-0.5 | 0.00920415 | LSB | cv extracted, other blocks schematic |
-| settling | ff_hot_passives_high x=0.0 | 0.0109487 | LSB | cv extracted, other blocks schematic |
-| settling | ff_hot_passives_high x=0.5 | 0.0104818 | LSB | cv extracted, other blocks schematic |
+| settling | ss_cold x=-0.5 | 0.00897881 | LSB | cv extracted, other blocks schematic |
+| settling | ss_cold x=0.0 | 0.00102631 | LSB | cv extracted, other blocks schematic |
+| settling | ss_cold x=0.5 | 0.00691387 | LSB | cv extracted, other blocks schematic |
+| settling | ff_hot_low_supply x=-0.5 | 0.0303742 | LSB | cv extracted, other blocks schematic |
+| settling | ff_hot_low_supply x=0.0 | 0.0354509 | LSB | cv extracted, other blocks schematic |
+| settling | ff_hot_low_supply x=0.5 | 0.0335492 | LSB | cv extracted, other blocks schematic |
+| settling | ss_cold_passives_low x=-0.5 | 0.00650278 | LSB | cv extracted, other blocks schematic |
+| settling | ss_cold_passives_low x=0.0 | 0.0653054 | LSB | cv extracted, other blocks schematic |
+| settling | ss_cold_passives_low x=0.5 | 0.0584472 | LSB | cv extracted, other blocks schematic |
+| settling | ff_hot_passives_high x=-0.5 | 0.00933823 | LSB | cv extracted, other blocks schematic |
+| settling | ff_hot_passives_high x=0.0 | 0.0112211 | LSB | cv extracted, other blocks schematic |
+| settling | ff_hot_passives_high x=0.5 | 0.00554549 | LSB | cv extracted, other blocks schematic |
 | chain_code | ss_cold x=-0.5 | 769.0 |  | cv extracted, other blocks schematic |
 | chain_code | ss_cold x=0.0 | 513.0 |  | cv extracted, other blocks schematic |
 | chain_code | ss_cold x=0.5 | 257.0 |  | cv extracted, other blocks schematic |
@@ -167,15 +167,15 @@ release, in LSB.
 | chain_code | ff_hot_passives_high x=-0.5 | 768.0 |  | cv extracted, other blocks schematic |
 | chain_code | ff_hot_passives_high x=0.0 | 511.0 |  | cv extracted, other blocks schematic |
 | chain_code | ff_hot_passives_high x=0.5 | 256.0 |  | cv extracted, other blocks schematic |
-| chain_ratio | ss_cold x=-0.5 | 768.878 | LSB | cv extracted, other blocks schematic |
-| chain_ratio | ss_cold x=0.0 | 512.748 | LSB | cv extracted, other blocks schematic |
-| chain_ratio | ss_cold x=0.5 | 256.717 | LSB | cv extracted, other blocks schematic |
-| chain_ratio | ff_hot_low_supply x=-0.5 | 768.493 | LSB | cv extracted, other blocks schematic |
-| chain_ratio | ff_hot_low_supply x=0.0 | 513.451 | LSB | cv extracted, other blocks schematic |
-| chain_ratio | ff_hot_low_supply x=0.5 | 260.358 | LSB | cv extracted, other blocks schematic |
-| chain_ratio | ss_cold_passives_low x=-0.5 | 768.369 | LSB | cv extracted, other blocks schematic |
-| chain_ratio | ss_cold_passives_low x=0.0 | 512.421 | LSB | cv extracted, other blocks schematic |
-| chain_ratio | ss_cold_passives_low x=0.5 | 256.629 | LSB | cv extracted, other blocks schematic |
-| chain_ratio | ff_hot_passives_high x=-0.5 | 767.841 | LSB | cv extracted, other blocks schematic |
-| chain_ratio | ff_hot_passives_high x=0.0 | 511.375 | LSB | cv extracted, other blocks schematic |
-| chain_ratio | ff_hot_passives_high x=0.5 | 255.711 | LSB | cv extracted, other blocks schematic |
+| chain_ratio | ss_cold x=-0.5 | 768.882 | LSB | cv extracted, other blocks schematic |
+| chain_ratio | ss_cold x=0.0 | 512.756 | LSB | cv extracted, other blocks schematic |
+| chain_ratio | ss_cold x=0.5 | 256.724 | LSB | cv extracted, other blocks schematic |
+| chain_ratio | ff_hot_low_supply x=-0.5 | 768.507 | LSB | cv extracted, other blocks schematic |
+| chain_ratio | ff_hot_low_supply x=0.0 | 513.45 | LSB | cv extracted, other blocks schematic |
+| chain_ratio | ff_hot_low_supply x=0.5 | 260.36 | LSB | cv extracted, other blocks schematic |
+| chain_ratio | ss_cold_passives_low x=-0.5 | 768.37 | LSB | cv extracted, other blocks schematic |
+| chain_ratio | ss_cold_passives_low x=0.0 | 512.425 | LSB | cv extracted, other blocks schematic |
+| chain_ratio | ss_cold_passives_low x=0.5 | 256.632 | LSB | cv extracted, other blocks schematic |
+| chain_ratio | ff_hot_passives_high x=-0.5 | 767.847 | LSB | cv extracted, other blocks schematic |
+| chain_ratio | ff_hot_passives_high x=0.0 | 511.385 | LSB | cv extracted, other blocks schematic |
+| chain_ratio | ff_hot_passives_high x=0.5 | 255.699 | LSB | cv extracted, other blocks schematic |

@@ -23,7 +23,7 @@ trim.
 
 Every figure in this datasheet names its source. The sign-off run quoted is
 ``make signoff`` (``signoff run signoff/orodic.toml`` and ``signoff run
-signoff/cv.toml``) run by ``.ci/run`` on a fresh clone of commit e97c027
+signoff/cv.toml``) run by ``.ci/run`` on a fresh clone of commit b825c8e
 (2026-12-25, six cores), and the records are those of ``make records`` on the
 same tree after it. Where a section quotes an earlier run for comparison, it
 names it. The run simulates every analog block as transistors, the C/V
@@ -108,7 +108,7 @@ count 0, and codes then repeat every 320 us.
 
 The following table gives the rows of the specification and of the blocks
 with their least, typical and greatest figures over the corners of each row,
-from the sign-off run of commit e97c027. Typical is tt, and a range where tt
+from the sign-off run of commit b825c8e. Typical is tt, and a range where tt
 has several test points. A row that the specification states at one corner
 has that corner alone. The status is the sign-off tool's. Its "schematic"
 means that not every block is drawn: the C/V converter is simulated from its
@@ -127,10 +127,10 @@ ranges, which no sign-off row covers; section 12 gives them.
 
 The transfer error is the first code after power-down release less
 1024·C1/(C1+C2), with C1 = 3 pF/(1+x) and C2 = 3 pF/(1-x). The following
-table gives it from the ``chain`` bench of the sign-off run of e97c027, with
+table gives it from the ``chain`` bench of the sign-off run of b825c8e, with
 the row transfer_error_low_supply at ff, 1.62 V, 85 C with passives low
 (ff_hot's passives) beside it. The detector's own code error at tt reads
--0.41, -0.57 and -0.27 LSB at x = +0.5, 0 and -0.5, and the codes at tt are
+-0.40, -0.56 and -0.26 LSB at x = +0.5, 0 and -0.5, and the codes at tt are
 255, 511 and 768.
 
 ==================== =========== =========== ===========
@@ -145,14 +145,14 @@ ff_hot at 1.62 V     —           —           +4 LSB
 The chain at the four crossings of the ranges that ``make crossings`` runs
 (ss_cold, ff at 1.62 V and 85 C with passives low, ss at 1.62 V and -40 C
 with passives low, and ff at 1.98 V and 85 C with passives high) reads -1 to
-+4 LSB (doc/crossings.md, ``make crossings`` on 6c1dcf2, extracted C/V): the
++4 LSB (doc/crossings.md, ``make crossings`` on 3d724b2, extracted C/V): the
 detector's crossover at 1.62 V and 85 C gives the +4 LSB (section 12). ss at
 1.62 V and 85 C is not among them. There, with passives high, one chain run
 reads +7 LSB at x = +0.5 (design notes, 3.21).
 
 The figure shows the transfer error against x from the model over 33 values
 of x (``model_sweep``, with the block parameters of each corner from the
-sign-off run of e97c027 and the extracted C/V), as the model's codes (steps)
+sign-off run of b825c8e and the extracted C/V), as the model's codes (steps)
 and its unquantised code (lines), with the transistor points of the
 ``chain`` bench of that run as circles. It is made by ``doc/plots/make_plots.py``.
 
@@ -160,8 +160,8 @@ and its unquantised code (lines), with the transistor points of the
 
 The model's nonlinearity is the largest distance of its unquantised code from
 the straight line through its values at x = -0.5 and +0.5, in LSB, so that
-gain and offset are removed. It is 0.109 LSB at tt, 0.088 LSB at ss_cold and
-0.082 LSB at ff_hot (``model_sweep``, stretch row model_linearity, limit 1
+gain and offset are removed. It is 0.107 LSB at tt, 0.090 LSB at ss_cold and
+0.083 LSB at ff_hot (``model_sweep``, stretch row model_linearity, limit 1
 LSB; 0.117, 0.081 and 0.123 LSB in the run of aecefbd, before the clamp's
 series resistor). Over the 33 points the model's code differs from the ideal
 by at most 0 LSB at tt and ff_hot and 1 LSB at ss_cold.
@@ -174,14 +174,14 @@ Over ten fixed mismatch seeds at tt the chain's transfer error has a sigma of
 the run of aecefbd, before the clamp's series resistor). Ten quantised codes
 scatter this much about the model's 0.97 LSB over 1,000 draws
 (doc/records.md). It is 0.52 LSB at x = -0.5 (row mismatch_spread_low, run
-by ``make records`` on e97c027, doc/records.md), against the model's
-0.43 LSB. The block offsets' sigmas over 30 fixed seeds are 0.429 mV for the
+by ``make records`` on b825c8e, doc/records.md), against the model's
+0.43 LSB. The block offsets' sigmas over 30 fixed seeds are 0.431 mV for the
 detector, 0.0045 mV for the hold and 0.088 mV for the comparator, against
 budgets of 0.5, 0.5 and 0.25 mV (section 5.5). The model's mean error over
-the draws is -0.37 LSB at x = +0.5, where the detector's own code error at
-tt is -0.41 LSB. The figure sets the model's transfer error over 1,000 draws
+the draws is -0.365 LSB at x = +0.5, where the detector's own code error at
+tt is -0.40 LSB. The figure sets the model's transfer error over 1,000 draws
 of those offsets (doc/records.md) beside the chain's ten seeds at each end,
-all from the sign-off run of e97c027 and ``make records`` after it.
+all from the sign-off run of b825c8e and ``make records`` after it.
 
 .. image:: plots/mismatch.png
 
@@ -227,7 +227,7 @@ keeps the top levels uncompressed at 1.62 V. The RC² behind it (120 kOhm and
 32 pF, then 600 kOhm into the 8 pF load) then settles on a slowest pole of
 7.2 us at tt. VDET's change over the last probe period of each 137.5 us
 phase is at most 0.031 LSB at the three corners (row settling, sign-off run
-of e97c027). The ripple is 1.04 % at tt and 1.35 % at ff_hot, the same
+of b825c8e). The ripple is 1.04 % at tt and 1.35 % at ff_hot, the same
 fraction of both voltages at the sampling instants, and the detector's code
 error at the three test points stays within 0.6 LSB (design notes, 3.19).
 
@@ -278,26 +278,26 @@ the detector's own code error 1024·V1/Vt at the amplitude pairs of the three
 test points (0.1/0.4, 0.15/0.3 and 0.3/0.4 V).
 
 The chopped op-amps' residual input-referred offset exceeds 0.03 mV at ss_cold
-and ff_hot. The offset reads -0.199, +0.195 and +0.192 mV at tt, ss_cold and
+and ff_hot. The offset reads -0.194, +0.199 and +0.194 mV at tt, ss_cold and
 ff_hot, and the detector's code error at the three test points at most
-0.57 LSB (``detector`` bench of the sign-off run of e97c027, schematic), but
+0.56 LSB (``detector`` bench of the sign-off run of b825c8e, schematic), but
 not at the crossings of the ranges, where the diodes' crossover current
 follows the supply and temperature (section 12). Over 30 fixed seeds at tt
-its offset has a sigma of 0.429 mV.
+its offset has a sigma of 0.431 mV.
 
 The ``detector_loop`` bench reads the loop gains of both half-wave loops and
 of the summing loop with the input held 0.1, 0.2, 0.3, 0.4 and 0.45 V from
 VCM, in both chop states, since the diodes' transconductance follows their
 current and the C/V swings up to 0.43 V at ff_hot. The following table gives
 the worst phase margin of each loop over those levels in the sign-off run of
-e97c027 (schematic) and over the four crossings of ``make crossings`` on
-6c1dcf2.
+b825c8e (schematic) and over the four crossings of ``make crossings`` on
+3d724b2.
 
 ============================== ========== ========== ========== ===========
 Loop                           tt         ss_cold    ff_hot     Crossings
 ============================== ========== ========== ========== ===========
-Clamp (PH to NH)               54.7 deg   63.8 deg   50.1 deg   49.1 deg
-Rectifier (QH to HW and NH)    73.1 deg   72.3 deg   70.6 deg   59.4 deg
+Clamp (PH to NH)               54.0 deg   63.0 deg   49.2 deg   48.2 deg
+Rectifier (QH to HW and NH)    73.1 deg   72.1 deg   70.8 deg   59.3 deg
 Summing                        59.3 deg   64.7 deg   52.4 deg   48.7 deg
 ============================== ========== ========== ========== ===========
 
@@ -398,7 +398,7 @@ Block       Figures at tt                                                      C
 =========== ================================================================= ========
 bias        2.02 uA per output, 1.53 uA at ss_cold, start-up 8.6 us            11.9 uA
 cv          GBW 9.64 MHz, phase margin 66.3 deg, Rf 3.3 MOhm, Cf 10 pF         31.9 uA
-detector    chopped, offset at VDET -0.20 mV, sigma 0.429 mV, ripple 1.04 %    20.1 uA
+detector    chopped, offset at VDET -0.19 mV, sigma 0.431 mV, ripple 1.04 %    20.1 uA
 refhold     flip-around hold, offset sigma 0.0045 mV, pedestal at most 0.033   12.2 uA
 sar_dac     1024 units of 7.84 fF, each its own instance, replica top plate    0
 comparator  two stages with offset storage, gain 99 to 102, sigma 0.088 mV     6.2 uA
@@ -462,8 +462,8 @@ Ladder R1, kOhm (passives)                120.0         128.4         109.3
 Ladder C1, pF (passives)                  32.08         35.82         28.51
 Ladder R2, kOhm (passives)                599.1         641.0         546.2
 Load at VDET, pF (passives)               8.04          8.99          7.13
-Detector offset at VDET, mV (detector)    -0.199        +0.195        +0.192
-Detector gain error, % (detector)         -0.85         -0.87         -1.14
+Detector offset at VDET, mV (detector)    -0.194        +0.199        +0.194
+Detector gain error, % (detector)         -0.85         -0.86         -1.14
 Detector ripple, % (detector)             1.04          0.80          1.35
 Hold offset at 0.95 V, mV (refhold)       -0.0021       -0.0006       -0.0023
 Hold offset at 1.28 V, mV (refhold)       -0.0207       -0.0334       -0.0192
@@ -482,14 +482,14 @@ The ``model`` bench runs the block benches, the model and the chain on
 transistors at the same x and prints the model's code less the transistors'
 code. In the sign-off run it reads +0, +1 and +1 LSB at x = -0.5, 0 and +0.5
 at tt (row model_agreement, ±2 LSB): the transistors read 511 and 255 at
-x = 0 and +0.5, where the detector's own code error at tt is -0.57 and
--0.41 LSB (section 5.1), and the model, which takes the detector's offset as
+x = 0 and +0.5, where the detector's own code error at tt is -0.56 and
+-0.40 LSB (section 5.1), and the model, which takes the detector's offset as
 one intercept, reads 512 and 256.
 
 Records too long for CI run on the model with ``make records`` and are kept in
 doc/records.md with their run. The model's error over the 16 clock periods in
 which PD can fall, its transfer error over 1,000 offset draws, and the chain's
-mismatch at x = -0.5 are given there. In ``make records`` on e97c027 the
+mismatch at x = -0.5 are given there. In ``make records`` on b825c8e the
 model's first code reads +0 LSB at x = +0.5 and -0.5 for PD falling in any
 of the 16 periods. That table holds for the model only: on transistors, PD
 falling one period early fails the transfer limit at ss, 1.62 V, 85 C,
@@ -551,10 +551,10 @@ around a common-centroid input pair and passes DRC and LVS in
 ---------
 
 The first figure shows the first conversion after PD release at tt, x = +0.5,
-from the ``chain`` bench run by ``signoff sim`` on the tree of e97c027
+from the ``chain`` bench run by ``signoff sim`` on the tree of b825c8e
 (schematic with the extracted C/V), which reads the sign-off run's code. The second shows the C/V loop gain in both phases at x = -0.5 and +0.5
 at every corner, from the ``cv_loop`` bench of ``signoff run
-signoff/cv.toml`` (extracted) in the sign-off run of e97c027. Both are made
+signoff/cv.toml`` (extracted) in the sign-off run of b825c8e. Both are made
 by ``doc/plots/make_plots.py``.
 
 .. image:: plots/chain_frame.png
@@ -566,7 +566,7 @@ by ``doc/plots/make_plots.py``.
 
 CI runs ``.ci/run`` on a machine that may have only 2 cores and gets 120
 minutes there, so its budget is 150 CPU-minutes (user plus system time) and
-100 minutes of wall time on two cores. Two fresh clones of commit e97c027 with
+100 minutes of wall time on two cores. Two fresh clones of commit b825c8e with
 an empty HOME ran ``/usr/bin/time -v bash .ci/run`` side by side on
 2026-12-25, one under ``taskset -c 0,1`` (two cores, ``nproc`` reads 2) and one
 under ``taskset -c 2-7`` on the six other cores. The following table gives
@@ -575,19 +575,19 @@ both, beside the runs of aecefbd in the same set-up.
 ================================= ============ ============ ==============
 Run                               CPU-minutes  Wall (min)   Exit
 ================================= ============ ============ ==============
-e97c027, six cores                94.1         16.9         0, SIGNOFF PASS
-e97c027, two cores                96.1         49.2         0, SIGNOFF PASS
+b825c8e, six cores                101.4        18.4         0, SIGNOFF PASS
+b825c8e, two cores                94.3         48.3         0, SIGNOFF PASS
 aecefbd, six cores                96.3         17.4         0, SIGNOFF PASS
 aecefbd, two cores                96.4         49.5         0, SIGNOFF PASS
 ================================= ============ ============ ==============
 
-Both runs of e97c027 meet the budget, both configurations read SIGNOFF PASS,
+Both runs of b825c8e meet the budget, both configurations read SIGNOFF PASS,
 and the two runs gave the same figures. Fresh clones of a020928 and 517a0d5,
 which differ only in documents, took 216.9 and 239.4 CPU-minutes, so a figure
 moves by about 10 % from run to run on this machine.
 
 The following table gives the CPU time by bench of the six-core run of
-e97c027 beside that of aecefbd, from the time stamps of each run's command
+b825c8e beside that of aecefbd, from the time stamps of each run's command
 and log files in ``build/signoff`` (``make runtime``, which writes every
 bench, corner and seed into doc/runtime.md). A run is one ngspice process on
 one thread, so its wall time is its CPU time. The model benches run a few
@@ -595,30 +595,31 @@ processes at once, so their figures are wall time and a little under their
 CPU time.
 
 =============================================== ====== ========== ========== ===========
-Bench and corners                               Runs   aecefbd    e97c027    Per run
+Bench and corners                               Runs   aecefbd    b825c8e    Per run
 =============================================== ====== ========== ========== ===========
-chain, tt: three test points and ten seeds      13     25.6       28.0       2.2
-chain, ss_cold and ff_hot, three test points    6      13.1       10.1       1.7
-chain, ff_hot at 1.62 V, x = +0.5               1      1.7        1.9        1.9
-chain_early, tt                                 1      2.0        2.1        2.1
-model, tt: chain and five block benches         3      8.4        7.1        2.4
-model_sweep, three corners: five block benches  3      4.7        5.2        1.7
-comparator offset spread, tt: 30 seeds          30     11.2       11.4       0.38
-detector offset spread, tt: 30 seeds            30     6.8        5.5        0.18
-detector, three corners                         3      2.1        2.0        0.67
-detector, planted fault at three corners        3      1.8        1.6        0.53
-refhold, 30 seeds and three corners             33     9.7        9.8        0.30
+chain, tt: three test points and ten seeds      13     25.6       24.3       1.9
+chain, ss_cold and ff_hot, three test points    6      13.1       11.8       2.0
+chain, ff_hot at 1.62 V, x = +0.5               1      1.7        2.3        2.3
+chain_early, tt                                 1      2.0        2.0        2.0
+model, tt: chain and five block benches         3      8.4        9.1        3.0
+model_sweep, three corners: five block benches  3      4.7        5.8        1.9
+comparator offset spread, tt: 30 seeds          30     11.2       13.8       0.46
+detector offset spread, tt: 30 seeds            30     6.8        7.0        0.23
+detector, three corners                         3      2.1        2.2        0.73
+detector, planted fault at three corners        3      1.8        1.9        0.63
+refhold, 30 seeds and three corners             33     9.7        11.5       0.35
 flow (several threads)                          1      5.9        4.9        4.9
-powerdown, ff_hot                               1      1.0        0.7        0.7
-Every other bench, extraction, DRC and LVS      37     3.3        4.7        -
-Total of the runs                               165    97.3       95.0       -
+powerdown, ff_hot                               1      1.0        0.8        0.8
+Every other bench, extraction, DRC and LVS      37     3.3        4.9        -
+Total of the runs                               165    97.3       102.3      -
 =============================================== ====== ========== ========== ===========
 
 The clamp's series resistor and the stack's one PMOS unit fewer leave every
-bench's cost where it was, within the spread of a run. The rectifier loop bench now
-reads five input levels in place of one and takes 1.9 minutes over its three
-corners against 0.5 (1.4 at ss_cold), which is most of the growth of the last
-group. One chain run at tt, x = +0.5, alone on an idle core, takes 52 to 72 s
+bench's cost where it was, within the spread of a run: the comparator's and
+the hold's benches, whose circuits did not change, moved by as much. The
+rectifier loop bench now reads five input levels in place of one and takes
+1.9 minutes over its three corners against 0.5 (1.5 at ss_cold), which is
+most of the growth of the last group. One chain run at tt, x = +0.5, alone on an idle core, takes 52 to 72 s
 of one thread (design notes, 10.13), within the 1.5 minutes aimed at. The
 detector's offset benches end at the controller's hold, so its spread bench
 takes under 0.25 minutes a seed.
@@ -645,8 +646,8 @@ bias        14         chain and every block bench                        +1.1 C
 =========== ========== ================================================== ============
 
 The allowances sum to about 16 CPU-minutes, against 308 at the unfolded growth
-of the C/V (3.37 times). With the 94.1 CPU-minutes of the six-core run of
-e97c027 the budget then leaves about 40 CPU-minutes for the array's wiring.
+of the C/V (3.37 times). With the 101.4 CPU-minutes of the six-core run of
+b825c8e the budget then leaves about 33 CPU-minutes for the array's wiring.
 
 12 Open items
 -------------
@@ -655,15 +656,15 @@ Two items stand in ``signoff/pending``. The first is the crossings of the
 ranges, which no sign-off row covers. ``make crossings`` runs four of them: ss_cold, ff at
 1.62 V and 85 C with passives low, ss at 1.62 V and -40 C with passives low,
 and ff at 1.98 V and 85 C with passives high (doc/crossings.md, run on
-6c1dcf2, every block on its schematic but the C/V, which is extracted). ss at
+3d724b2, every block on its schematic but the C/V, which is extracted). ss at
 1.62 V and 85 C is not among them.
 
-- The detector's offset reads +2.23 mV at ff, 1.62 V, 85 C, +0.81 mV at ss,
+- The detector's offset reads +2.24 mV at ff, 1.62 V, 85 C, +0.81 mV at ss,
   1.62 V, -40 C with passives low and -0.51 mV at ff, 1.98 V, 85 C with
   passives high, against ±0.3 mV, and its code error misses 0.6 LSB at seven
   of the nine test points there, up to +4.60 LSB at x = +0.5 at ff, 1.62 V,
   85 C. At ss, 1.62 V, 85 C with passives high the detector bench reads
-  +2.63 mV (design notes, 3.21). The cause is the pre-bias stack's crossover
+  +2.64 mV (design notes, 3.21). The cause is the pre-bias stack's crossover
   current through R2, which follows the supply and temperature through body
   effect (design notes, 3.16 to 3.18). Three attempts are recorded (design
   notes, 3.16, 3.17 and 3.19), and the clamp's n-well change of the third
@@ -674,14 +675,14 @@ and ff at 1.98 V and 85 C with passives high (doc/crossings.md, run on
 - The chain reads -1 to +4 LSB over the four crossings, within the
   specification's 8 LSB; the +4 LSB at ff, 1.62 V, 85 C, x = +0.5 is past
   the plan's aim of 3 LSB, and the sign-off row transfer_error_low_supply
-  runs that point in CI (+4 LSB in the run of e97c027). At ss, 1.62 V, 85 C
+  runs that point in CI (+4 LSB in the run of b825c8e). At ss, 1.62 V, 85 C
   with passives high one chain run reads +7 LSB at x = +0.5 (design notes,
   3.21).
 
 Read from 0.1 to 0.45 V off VCM, the rectifier loops' phase margin is at
-least 48.7 degrees at the four crossings (the summing loop at ss, 1.62 V,
--40 C with passives low) and both half-wave loops keep at least 49.1
-degrees there. The array's leak into VDET is at most 0.033 nA.
+least 48.2 degrees at the four crossings (the clamp loop at ff, 1.62 V,
+85 C), and the summing loop keeps 48.7 degrees at ss, 1.62 V, -40 C with
+passives low. The array's leak into VDET is at most 0.033 nA.
 
 The second is the record of ``make spread-check`` on e97c027 (doc/spreads.md),
 which does not accept the detector's cheap spread bench: with both benches

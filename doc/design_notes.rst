@@ -253,32 +253,33 @@ that each note names.
     margin over the levels but lowered it everywhere, to 43.1 and 30.9 degrees
     at tt. A resistor in series with the clamp bounds the feedback factor as
     R2 bounds the rectifier's loop: 100 kOhm left 32.3 degrees at tt at 0.45
-    V, and 200 kOhm gives at least 54.7, 63.8 and 50.1 degrees at tt, ss_cold
-    and ff_hot over every level and 49.1 degrees at the crossings, and the
-    step then settles within 1 us at tt, ss_cold, ff_hot and ff, 1.62 V, -40
-    C. It lifts PH by up to 0.1 V at the clamp's peak, to 0.09 V from VDDA at
-    ss_cold, and the output device nears triode there: the half-wave op-amp's
-    gain at 1 MHz with the input 0.4 V below VCM falls from 13.3 to 8.9 at
-    ss_cold, and from 20.3 to 7.2 at 0.45 V at ss, 1.62 V, -40 C with passives
-    low, where PH comes within 0.05 V of VDDA. With the resistor alone the
-    detector's offset there fell, from +0.18 to +0.13 mV at ss_cold and from
-    +0.83 to +0.74 mV at the crossing. It also lifts Q with PH, so the off
-    rectifier leaks less while the clamp conducts: the offset moved from -0.22
-    to -0.27 mV at tt and the code error at x = 0 to -0.68 LSB, past 0.6. A C3
-    of 2 um in place of 3 um brought tt back but cost 8 degrees at ff_hot and
-    took the code error at ss_cold to +0.61 LSB. The stack has eleven PMOS
-    units in place of twelve, which raises the crossover current by about 5 %:
-    the offset reads -0.20, +0.20 and +0.19 mV at tt, ss_cold and ff_hot, the
-    code error at most 0.57 LSB, and the sigma over 30 seeds at tt 0.429 mV
-    (``detector``, ``detector_spread``, schematic). At the crossings the
-    offset reads +2.23 mV at ff, 1.62 V, 85 C and +0.81 mV at ss, 1.62 V, -40
-    C with passives low, and -0.51 mV against -0.42 mV at ff, 1.98 V, 85 C
-    with passives high, where the lost leak moved it the other way. The chain
-    at ss, 1.62 V, 85 C with passives high, x = +0.5, where the detector's
-    crossover is largest, reads code 263, +7 LSB (ratio 263.43), against +8
-    LSB before (``signoff sim`` of the chain with that corner defined as in
+    V, and 200 kOhm, with 5 fF of wire load on its node to the clamp, gives at
+    least 54.0, 63.0 and 49.2 degrees at tt, ss_cold and ff_hot over every
+    level and 48.2 degrees at the crossings, and the step then settles within
+    1 us at tt, ss_cold, ff_hot and ff, 1.62 V, -40 C. It lifts PH by up to
+    0.1 V at the clamp's peak, to 0.09 V from VDDA at ss_cold, and the output
+    device nears triode there: the half-wave op-amp's gain at 1 MHz with the
+    input 0.4 V below VCM falls from 13.3 to 8.9 at ss_cold, and from 20.3 to
+    7.2 at 0.45 V at ss, 1.62 V, -40 C with passives low, where PH comes
+    within 0.05 V of VDDA. With the resistor alone the detector's offset there
+    fell, from +0.18 to +0.13 mV at ss_cold and from +0.83 to +0.74 mV at the
+    crossing. It also lifts Q with PH, so the off rectifier leaks less while
+    the clamp conducts: the offset moved from -0.22 to -0.27 mV at tt and the
+    code error at x = 0 to -0.68 LSB, past 0.6. A C3 of 2 um in place of 3 um
+    brought tt back but cost 8 degrees at ff_hot and took the code error at
+    ss_cold to +0.61 LSB. The stack has eleven PMOS units in place of twelve,
+    which raises the crossover current by about 5 %: the offset reads -0.19,
+    +0.20 and +0.19 mV at tt, ss_cold and ff_hot, the code error at most 0.56
+    LSB, and the sigma over 30 seeds at tt 0.431 mV (``detector``,
+    ``detector_spread``, schematic). At the crossings the offset reads +2.24
+    mV at ff, 1.62 V, 85 C and +0.81 mV at ss, 1.62 V, -40 C with passives
+    low, and -0.51 mV against -0.42 mV at ff, 1.98 V, 85 C with passives high,
+    where the lost leak moved it the other way. The chain at ss, 1.62 V, 85 C
+    with passives high, x = +0.5, where the detector's crossover is largest,
+    reads code 263, +7 LSB (ratio 263.44), against +8 LSB before (``signoff
+    sim`` of the chain with that corner defined as in
     crossings/crossings.toml, extracted C/V), and the detector bench reads
-    +2.63 mV there against +2.70 mV before.
+    +2.64 mV there against +2.70 mV before.
 
 4 Reference hold
 ----------------

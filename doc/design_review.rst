@@ -131,8 +131,8 @@ transistor cut. Figures are from the schematic and name their bench and corner.
        thread alone, within the 1.5 min aimed at, and fresh clones of
        aecefbd took 96.4 CPU-minutes and 49.5 min under
        ``taskset -c 0,1`` and 96.3 CPU-minutes and 17.4 min on the six
-       other cores, side by side. Fresh clones of e97c027 took 96.1
-       CPU-minutes and 49.2 min and 94.1 CPU-minutes and 16.9 min in the
+       other cores, side by side. Fresh clones of b825c8e took 94.3
+       CPU-minutes and 48.3 min and 101.4 CPU-minutes and 18.4 min in the
        same set-up.
 
 2 Second review
@@ -458,10 +458,10 @@ are below.
      - make crossings, own row
      - Done. ``make crossings`` runs the chain with the folded C/V at the
        three test points of four crossings, and reads -1 to +4 LSB there
-       (doc/crossings.md, run on 6c1dcf2); the aim of 3 LSB is missed at ff,
+       (doc/crossings.md, run on 3d724b2); the aim of 3 LSB is missed at ff,
        1.62 V, 85 C with +4 LSB at x = +0.5. The row
        transfer_error_low_supply runs that point in CI (+4 LSB in the
-       sign-off run of e97c027).
+       sign-off run of b825c8e).
    * - V2
      - At that crossing the whole error is in VDET, and the detector's
        transfer is not a line there, so its two-level offset does not
@@ -484,8 +484,8 @@ are below.
      - detector_loop in make crossings
      - Fixed. The half-wave op-amp's Miller capacitor grew to 0.51 pF
        (design notes 3.19) and the clamp has a series resistor (design notes
-       3.21). Read from 0.1 to 0.45 V off VCM, the loops keep at least 50.1
-       degrees at the three corners and 48.7 at the four crossings of
+       3.21). Read from 0.1 to 0.45 V off VCM, the loops keep at least 49.2
+       degrees at the three corners and 48.2 at the four crossings of
        ``make crossings`` (``detector_loop``, doc/crossings.md).
    * - V4
      - .ci/run needs 232 CPU-minutes, 85 % of it in 23 chain runs, so a
@@ -554,8 +554,9 @@ findings and their status are below.
      - drawing order of the plan
      - Planned. No further block is drawn yet. The detector's rows do not
        yet meet 50 degrees and ±0.2 mV at the crossings (the summing loop
-       reads 48.7 degrees at ss, 1.62 V, -40 C with passives low, and the
-       offset +2.23 mV at ff, 1.62 V, 85 C), so it stays last.
+       reads 48.7 degrees at ss, 1.62 V, -40 C with passives low and the
+       clamp loop 48.2 at ff, 1.62 V, 85 C, where the offset is +2.24 mV),
+       so it stays last.
    * - B4
      - Code noise from the code's repeatability cannot see a sigma below
        about 0.3 LSB, and noise sources between blocks would be ideal
@@ -594,7 +595,7 @@ where no row looks. Its findings and their status are below.
      - chain settle figure, make crossings
      - Fixed by the summing stage's pole and the faster ladder (design
        notes, 3.19). The row settling reads at most 0.031 LSB at tt,
-       ss_cold and ff_hot at x = ±0.5 (sign-off run of e97c027), with the
+       ss_cold and ff_hot at x = ±0.5 (sign-off run of b825c8e), with the
        wake-up at 317.25 us. At the crossings it reaches 0.065 LSB at ss,
        1.62 V, -40 C with passives low, where VDET still
        creeps with the C/V's RfCf in the total phase (doc/crossings.md,
@@ -798,7 +799,7 @@ reviews, one row each.
      - serious
      - 200 kOhm in series with the clamp.
      - detector_loop, 0.1 to 0.45 V
-     - Fixed, at least 50.1 degrees (design notes, 3.21).
+     - Fixed, at least 49.2 degrees (design notes, 3.21).
    * - H2
      - RST_N falling with PD high since time 0 and CLK stopped left the RTL's
        outputs unknown.

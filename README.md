@@ -24,7 +24,7 @@ the shared C/V converter and detector cancel in the code. The macro runs from
 ## Results
 
 The figures below come from the sign-off run of 2026-12-25 (`make signoff`,
-run by `.ci/run` on a fresh clone of commit e97c027 on six cores), with every
+run by `.ci/run` on a fresh clone of commit b825c8e on six cores), with every
 analog block as transistors, the C/V converter simulated from its extracted
 layout folded to its schematic's devices and the other blocks from their
 schematics, and the controller's RTL in Icarus through d_cosim.
@@ -46,10 +46,10 @@ them).
 | Power-down current, VDDA and VCM | 100 nA | 21.8 nA | ff_hot | powerdown, schematic |
 | C/V loop phase margin, both phases | 55 deg | 62.3 deg | ff_hot | cv_loop, extracted |
 | C/V op-amp gain-bandwidth at tt | 9 MHz | 9.64 MHz | tt | cv_loop, extracted |
-| Rectifier loop phase margins, 0.1 to 0.45 V from VCM | 45 deg | 50.1 deg | ff_hot, clamp loop at 0.45 V | detector_loop, schematic |
-| Half-wave stage's clamp and rectifier loops, 0.1 to 0.45 V | 45 deg | 50.1 deg | ff_hot, clamp loop at 0.45 V | detector_loop, schematic |
-| Detector offset at VDET | ±0.3 mV | -0.199 mV | tt | detector, schematic |
-| Detector's code error at the three test points | ±0.6 LSB | -0.57 LSB | tt, x = 0 | detector, schematic |
+| Rectifier loop phase margins, 0.1 to 0.45 V from VCM | 45 deg | 49.2 deg | ff_hot, clamp loop at 0.45 V | detector_loop, schematic |
+| Half-wave stage's clamp and rectifier loops, 0.1 to 0.45 V | 45 deg | 49.2 deg | ff_hot, clamp loop at 0.45 V | detector_loop, schematic |
+| Detector offset at VDET | ±0.3 mV | +0.199 mV | ss_cold | detector, schematic |
+| Detector's code error at the three test points | ±0.6 LSB | -0.56 LSB | tt, x = 0 | detector, schematic |
 | Array's leak into VDET | 0.1 nA | 0.033 nA | ff, 1.62 V, 85 C | array_leak, schematic |
 | Reference buffer phase margin, track and hold | 55 deg | 72.9 deg | ss_cold | buffer_loop, schematic |
 | Bias start-up | 20 us | 10.8 us | ss_cold | bias_start, schematic |
@@ -61,14 +61,14 @@ them).
 | Controller hold slack, 5 % derate | 0 ns | 0.118 ns | fast | flow, routed |
 | Routing, antenna and DRC violations | 0 | 0 | controller | flow, routed |
 | Mismatch sigma at x = +0.5 (stretch) | 2 LSB | 0.94 LSB | tt, 10 samples | chain |
-| Mismatch sigma at x = -0.5 (stretch, make records on e97c027) | 2 LSB | 0.52 LSB | tt, 10 samples | chain |
+| Mismatch sigma at x = -0.5 (stretch, make records on b825c8e) | 2 LSB | 0.52 LSB | tt, 10 samples | chain |
 
 Every row of the sign-off is met, and its last line is `SIGNOFF PASS orodic`.
 What stays open is the detector at the crossings of the ranges, which no
 sign-off row covers. `make crossings` runs four of them (ss_cold, ff at
 1.62 V and 85 C with passives low, ss at 1.62 V and -40 C with passives low,
 and ff at 1.98 V and 85 C with passives high; doc/crossings.md, run on
-6c1dcf2): the detector's offset reaches +2.23 mV and its code error
+3d724b2): the detector's offset reaches +2.24 mV and its code error
 +4.60 LSB at ff, 1.62 V, 85 C, the change of VDET over the last probe period
 0.065 LSB at ss, 1.62 V, -40 C with passives low, and the chain reads up to
 +4 LSB there against the plan's aim of 3, within the specification's 8. ss
@@ -80,17 +80,17 @@ detector's cheap spread bench on its run time (0.36 of the full bench's
 time a seed against a third, side by side on six cores; design notes,
 10.14).
 
-The whole of `.ci/run` ran on two fresh clones of commit e97c027 with an
+The whole of `.ci/run` ran on two fresh clones of commit b825c8e with an
 empty HOME, side by side on 2026-12-25 (`/usr/bin/time -v`, user plus system
 time), against a budget of 150 CPU-minutes and 100 minutes on two cores:
 
 | Cores | CPU-minutes | Wall time (min) | Exit |
 |---|---|---|---|
-| 2 (`taskset -c 0,1`, `nproc` 2) | 96.1 | 49.2 | 0, cv SIGNOFF PASS, orodic SIGNOFF PASS |
-| 6 (`taskset -c 2-7`) | 94.1 | 16.9 | 0, cv SIGNOFF PASS, orodic SIGNOFF PASS |
+| 2 (`taskset -c 0,1`, `nproc` 2) | 94.3 | 48.3 | 0, cv SIGNOFF PASS, orodic SIGNOFF PASS |
+| 6 (`taskset -c 2-7`) | 101.4 | 18.4 | 0, cv SIGNOFF PASS, orodic SIGNOFF PASS |
 
 The run of aecefbd took 96.4 and 96.3 CPU-minutes (49.5 and 17.4 min) on the
-same two set-ups. One chain run at tt took 2.2 minutes of one thread in the
+same two set-ups. One chain run at tt took 1.9 minutes of one thread in the
 six-core run. Section 11 of the datasheet gives the budget by bench and
 doc/runtime.md every bench and corner.
 

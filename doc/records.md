@@ -6,7 +6,7 @@ real-number model (model/orodic_model.sv) with the controller's RTL in Icarus,
 and the block parameters of the typical corner simulated in the same run, on
 the schematic with the extracted C/V converter. Those of section 3 come from
 the transistor chain. The offsets' sigmas and the sign-off figures quoted
-below come from the sign-off run of .ci/run on a fresh clone of commit e97c027 (2026-12-25, six cores).
+below come from the sign-off run of .ci/run on a fresh clone of commit b825c8e (2026-12-25, six cores).
 
 ## 1 Power-down release
 
@@ -47,7 +47,7 @@ alike.
 
 | Block | Offset sigma (mV) |
 |---|---|
-| Detector, at VDET | 0.4290 |
+| Detector, at VDET | 0.4306 |
 | Hold and buffer, at VREF | 0.0045 |
 | Comparator, input-referred | 0.0881 |
 
@@ -55,8 +55,8 @@ The transfer error of the first code over the draws is as follows.
 
 | x | Sigma (LSB) | Mean (LSB) | Least (LSB) | Greatest (LSB) |
 |---|---|---|---|---|
-| +0.5 | 0.967 | -0.371 | -3 | +3 |
-| -0.5 | 0.430 | -0.028 | -1 | +1 |
+| +0.5 | 0.967 | -0.365 | -3 | +3 |
+| -0.5 | 0.433 | -0.026 | -1 | +1 |
 
 Beside them, the transistor chain over ten fixed mismatch seeds at tt had
 a sigma of 0.94 LSB at x = +0.5 in the sign-off run (row mismatch_spread,

@@ -96,7 +96,9 @@ let levels[2] = 0.3
 let levels[3] = 0.4
 let levels[4] = 0.45
 let nlevels = length(levels)
-let pm = vector(8*nlevels)
+let pm_rect = vector(2*nlevels)
+let pm_clamp = vector(2*nlevels)
+let pm_sum = vector(4*nlevels)
 let gbw = vector(4*nlevels)
 let lev = 0
 while lev < nlevels
@@ -171,17 +173,17 @@ while lev < nlevels
     meas ac ahp1 find ghp at=1e6
     meas ac ahn1 find ghn at=1e6
 
-    let k = 8*lev + 4*state
-    let pm[k] = 180 + pmhp
-    let pm[k+1] = 180 + pmhn
-    let pm[k+2] = 180 + pmsp
-    let pm[k+3] = 180 + pmsn
-    let gbw[4*lev + 2*state] = ahp1
-    let gbw[4*lev + 2*state + 1] = ahn1
-    let pr = pm[k]
-    let pc = pm[k+1]
-    let ps1 = pm[k+2]
-    let ps2 = pm[k+3]
+    let pr = 180 + pmhp
+    let pc = 180 + pmhn
+    let ps1 = 180 + pmsp
+    let ps2 = 180 + pmsn
+    let k = 2*lev + state
+    let pm_rect[k] = pr
+    let pm_clamp[k] = pc
+    let pm_sum[2*k] = ps1
+    let pm_sum[2*k+1] = ps2
+    let gbw[2*k] = ahp1
+    let gbw[2*k+1] = ahn1
     echo "level $&a chop $&state: rectifier $&pr clamp $&pc summing $&ps1 $&ps2 deg, at $&fhp and $&fhn Hz"
     let state = state + 1
   end
@@ -191,24 +193,11 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* Each group of eight holds rectifier, clamp and the two summing loops, chop
-* state 0 then 1.
-let pm_rect = vector(2*nlevels)
-let pm_clamp = vector(2*nlevels)
-let pm_sum = vector(4*nlevels)
-let j = 0
-while j < 2*nlevels
-  let pm_rect[j] = pm[4*j]
-  let pm_clamp[j] = pm[4*j+1]
-  let pm_sum[2*j] = pm[4*j+2]
-  let pm_sum[2*j+1] = pm[4*j+3]
-  let j = j + 1
-end
-let pm_deg = vecmin(pm)
 let pm_rect_deg = vecmin(pm_rect)
 let pm_clamp_deg = vecmin(pm_clamp)
 let pm_half_deg = min(pm_rect_deg, pm_clamp_deg)
 let pm_sum_deg = vecmin(pm_sum)
+let pm_deg = min(pm_half_deg, pm_sum_deg)
 let gbw_half_mhz = vecmin(gbw)
 echo "pm_deg = $&pm_deg"
 echo "pm_half_deg = $&pm_half_deg"
